@@ -1,0 +1,72 @@
+# PaceGuard build
+
+PDK_ROOT ?= /opt/pdk
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS := $(wildcard xschem/pg_*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(CELLS))
+CONFIG := signoff/paceguard.toml
+
+.PHONY: all venv netlists logic logic-bench sizing test system signoff clean
+.DELETE_ON_ERROR:
+
+all: netlists logic
+
+# Python packages, in a build-local environment
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# xschem leaf cells
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* for $<"; exit 1; }
+
+# logic on the kit's cells
+logic: build/logic/pg_logic.spice
+
+build/logic/pg_logic.json: rtl/pg_logic.sv scripts/synth.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/logic/synth.log -c scripts/synth.tcl
+
+build/logic/pg_logic.spice: build/logic/pg_logic.json scripts/netlist_logic.py | venv
+	$(PYTHON) scripts/netlist_logic.py $< $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
+
+# device sweeps, EKV fit and sizing table
+sizing: build/design/ekv_fit.json | venv
+	$(PYTHON) design/sizing.py $< design/devices.csv
+
+build/design/ekv_fit.json: design/sweep.py design/fit.py design/ekv.py | venv
+	$(PYTHON) design/sweep.py build/design
+	$(PYTHON) design/fit.py build/design $@
+
+# request cases of the logic in Icarus
+logic-bench: build/logic/bench.log
+
+build/logic/bench.log: rtl/pg_logic.sv tests/logic/pg_logic_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o build/logic/bench.vvp tests/logic/pg_logic_tb.sv rtl/pg_logic.sv
+	vvp -n build/logic/bench.vvp | tee build/logic/bench.run
+	@grep -q '^failures = ' build/logic/bench.run || { echo "logic bench printed no result"; exit 1; }
+	mv build/logic/bench.run $@
+
+test: all sizing logic-bench | venv
+	$(PYTHON) -m pytest -q tests
+
+# the whole circuit at the typical corner
+system: all
+	signoff sim $(CONFIG) system --corner typ
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec
