@@ -12,7 +12,7 @@ module pg_logic (
 );
 
     localparam logic [1:0] IDLE = 2'b00, PULSE = 2'b01, GAP = 2'b11, BALANCE = 2'b10;
-    localparam logic [9:0] BALANCE_END = 10'd81;
+    localparam logic [9:0] BALANCE_END = 10'd82;
     localparam logic [9:0] COUNT_LAST = 10'd1023;
 
     logic [1:0] start;
@@ -66,13 +66,13 @@ module pg_logic (
             go            <= 1'b0;
             state         <= GAP;
         end else if (go) begin
-            count         <= 10'd0;
+            count         <= 10'd1;
             interval_done <= 1'b0;
             go            <= 1'b0;
             state         <= PULSE;
         end else begin
             count <= count + 10'd1;
-            if (count == limit - 10'd1) interval_done <= 1'b1;
+            if (count == limit) interval_done <= 1'b1;
 
             if (accept) begin
                 go    <= 1'b1;
