@@ -31,6 +31,8 @@ xdut vdd 0 vstim stim low low low low high low low low high low low low low low 
 ccouple electrode tissue 10u
 rtissue tissue return 500
 creturn return 0 10u
+* Give the series capacitors a DC path so that the operating point is defined.
+rrest tissue 0 1T
 cpin balance 0 1p
 
 .control

@@ -29,7 +29,9 @@ module pg_logic (
     logic       accept;
 
     // hold reset for two clock edges after READY
-    always_ff @(posedge clk or negedge ready)
+    // The release is clocked on the falling edge, half a period away from the rising edge that every other register
+    // takes, so that no register sees its reset removed during its own clock edge.
+    always_ff @(negedge clk or negedge ready)
         if (!ready) start <= 2'b00;
         else        start <= {start[0], 1'b1};
 

@@ -5,6 +5,7 @@ import json
 import re
 import sys
 
+WIRE_LOAD = "2f"
 PORTS = ["vdd", "vss", "clk", "ready", "stim", "test"] + [f"tc{bit}" for bit in range(10)] + ["pulse", "bal_en", "balance"]
 
 
@@ -72,6 +73,11 @@ def main(json_path, kit_path, out_path):
             else:
                 raise SystemExit(f"netlist_logic: pin {pin} of {name} ({kind}) is not connected")
         lines.append(f"x{number} {' '.join(pins)} {kind}")
+
+    # add a wire load on every signal net
+    # Routed nets of a block this size carry a few fF, and a net with none stalls ngspice's time step at an edge.
+    signals = sorted({word for line in lines[3:] for word in line.split()[1:-1]} - {"vdd", "vss"})
+    lines += [f"cw_{name} {name} vss {WIRE_LOAD}" for name in signals]
     lines += [".ends pg_logic", ""]
 
     with open(out_path, "w") as text:

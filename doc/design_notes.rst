@@ -1,0 +1,80 @@
+Design notes
+============
+
+Each entry is a failure met while building the first transistor cut, with its cause and the fix. Figures come from
+``signoff sim`` runs of the named bench at the typical corner unless another corner is named, on the schematic.
+
+Devices
+-------
+
+Long-channel NMOS leak at zero gate voltage
+   The EKV fit of the sg13_lv sweeps (``make sizing``) gives a threshold of 0.18 V at typ and 0.11 V at fast_hot
+   for a 5 um long NMOS, against 0.32 V for the PMOS. A 1 um by 5 um NMOS carries 0.2 nA at zero gate voltage at
+   37 C, which is a tenth of the ramp current. NMOS that sit off on a nanoamp node must therefore be short, or be
+   held off with a negative gate-source voltage, or be replaced by PMOS.
+
+EKV fit stuck in a local minimum
+   With one starting point the fit of the PMOS at slow_cold ended with an rms error of 0.74 in log current. The fit
+   now starts from six thresholds and keeps the best, and the errors are 0.7 to 2.8% at every corner.
+
+Reference
+---------
+
+Start-up never fired
+   The kick node followed VDD through the start-up PMOS's gate capacitance and a junction, so the start-up device
+   never injected. The reference came up only from NMOS leakage. A 0.18 pF cmim from the kick node to VSS holds it
+   low during the supply ramp.
+
+Multiplier resistor too short
+   A segment of rhigh is 158 kOhm rather than the 144 kOhm of the sheet value, because of the model's effective
+   width, and the drop across the resistor is 69 mV rather than UT ln 8, because the diode device is in moderate
+   inversion. 77 segments gave 5.7 nA. 88 segments give 4.97 nA, and the threshold string has 188 segments for
+   0.298 V.
+
+Narrow NMOS sink four times too strong
+   A 0.15 um wide NMOS carries more than its W/L predicts (narrow-width effect), so the READY sink at L = 30 um drew
+   1.66 nA instead of 0.5 nA. L = 100 um gives 0.73 nA.
+
+READY high below 0.48 V
+   A thick-oxide NMOS could not hold the delay node against its charger at a low supply. A minimum-length sg13_lv
+   NMOS holds it and leaks 10 pA.
+
+Brown-out flag too slow
+   A 2 us dip to 0.8 V did not clear READY, because the level-shifted node and its 0.5 nA pull-up take microseconds
+   to move. A PMOS from the delay node to the flag, with its body at VDD, now empties the delay capacitor as soon as
+   VDD drops quickly by more than about one PMOS threshold.
+
+Brown-out level too close to the supply minimum
+   The level was 1.03 V at slow_cold. A shorter comparing NMOS (L = 2 um) brings it to 0.99 V.
+
+False loop-gain plateau
+   A voltage source in series with the multiplier's gates showed a loop gain of 0.65 at high frequency. That was the
+   error of the injection as the gate capacitance took over. The ``bias_loop`` bench forces each node in turn
+   through 1 F from an AC source, which leaves the operating point alone, and agrees within a few percent with a
+   1e12 H break at every frequency.
+
+Output stage
+------------
+
+Pass switch width window
+   The off leakage of the sg13_hv PMOS at fast_hot (ff, 70 C, 3.6 V) is 13 nA per mm of width, while 15 Ohm at slow,
+   70 C, 3.0 V needs at least 0.53 mm. The width must lie between 0.53 mm and about 0.76 mm to meet both the
+   on-resistance and the 10 nA leakage row. 640 um gives 12.3 Ohm and 8.4 nA.
+
+Floating node in the electrode load
+   The middle node of the load had no DC path, so the operating point failed over to a transient one. A 1 TOhm
+   resistor from that node to VSS defines it.
+
+Logic
+-----
+
+Request set by the falling edge of a rejected STIM
+   With the latch-and-NAND gating of the plan, the falling edge of a STIM that was rejected opens the latch while
+   the NAND may still see STIM high, and a short low pulse can set the request. The request is now a flip-flop
+   clocked by the rising edge of STIM, with the held flag as its data, so no falling edge can set it.
+
+Second STIM edge around acceptance
+   Clearing the request and the hold latch only at the acceptance edge let a second edge between acceptance and
+   the pulse set a request that was served one interval later. Both are now held cleared from acceptance through
+   the pulse and its gap, after the interval flag has fallen. ``make logic-bench`` places the second edge at every
+   quarter period from a quarter to four periods after a request.
