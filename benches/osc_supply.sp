@@ -30,7 +30,7 @@ cwire_clk clk 0 20f
 
 .control
 save v(clk)
-let supplies = ( 1.2 1.08 1.32 )
+compose supplies values 1.2 1.08 1.32
 let periods = vector(3)
 let index = 0
 

@@ -78,3 +78,17 @@ Second STIM edge around acceptance
    the pulse set a request that was served one interval later. Both are now held cleared from acceptance through
    the pulse and its gap, after the interval flag has fallen. ``make logic-bench`` places the second edge at every
    quarter period from a quarter to four periods after a request.
+
+Whole circuit
+-------------
+
+Simulator stops at the logic's clock edges (open)
+   The whole circuit stops with "timestep too small" near its first clock edges or during the core supply ramp,
+   in every option set tried (gear and trapezoidal integration, reltol 1e-3 to 1e-4, KLU, gmin, rshunt, more
+   Newton iterations, supply decoupling). Without the logic the same deck runs. Two toggling sg13g2_dfrbpq_1
+   cells alone show the cause: with the default step control the solver takes steps of tens of nanoseconds
+   across the flip-flop's regenerative transitions, accepts wrong states and then stops. With trtol 0.3 and 1 ns
+   clock edges the pair counts correctly, but with 1 us clock edges it toggles twice an edge, which is the
+   flip-flop's real behaviour for such a slow edge. The oscillator's clock has 1.1 ns rising and 3.8 ns falling
+   edges at typ, but its internal node ``sharp`` slews for about a microsecond, and the whole circuit still stops
+   at the falling clock edge with trtol 0.3. The system, brownout and idle benches therefore give no figure yet.
