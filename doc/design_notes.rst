@@ -89,6 +89,6 @@ Simulator stops at the logic's clock edges (open)
    cells alone show the cause: with the default step control the solver takes steps of tens of nanoseconds
    across the flip-flop's regenerative transitions, accepts wrong states and then stops. With trtol 0.3 and 1 ns
    clock edges the pair counts correctly, but with 1 us clock edges it toggles twice an edge, which is the
-   flip-flop's real behaviour for such a slow edge. The oscillator's clock has 1.1 ns rising and 3.8 ns falling
-   edges at typ, but its internal node ``sharp`` slews for about a microsecond, and the whole circuit still stops
+   flip-flop's real behaviour for such a slow edge. A transient of the oscillator core alone on the schematic at typ
+   gave the clock 1.1 ns rising and 3.8 ns falling edges, but its internal node ``sharp`` slews for about a microsecond, and the whole circuit still stops
    at the falling clock edge with trtol 0.3. The system, brownout and idle benches therefore give no figure yet.

@@ -22,7 +22,14 @@ capacitor, so one TEST measurement per die sets the trim code and the terminal c
 
 ## Results
 
-RESULTS_TABLE
+No whole sign-off run has finished yet, so there is no table from spec/table.md. The figures below come from
+single benches run with `signoff sim signoff/paceguard.toml BENCH --corner typ` on the schematic at the typical
+corner. The system, brownout and idle benches stop in ngspice at the logic's first clock edges and give no figure
+yet (see doc/design_notes.rst). signoff/pending lists every open row.
+
+| Row | Bench | Figure at typ | Limit | Source |
+|---|---|---|---|---|
+| period_supply | osc_supply | 0.277 % | at most 2 % | schematic (the row is judged on the extracted core) |
 
 ## Pins
 
