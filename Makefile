@@ -10,6 +10,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CELLS := $(wildcard xschem/pg_*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(CELLS))
 CONFIG := signoff/paceguard.toml
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 .PHONY: all venv netlists logic logic-bench sizing test system signoff clean
 .DELETE_ON_ERROR:
@@ -32,8 +33,8 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* for $<"; exit 1; }
 
-# logic on the kit's cells
-logic: build/logic/pg_logic.spice
+# logic on the kit's cells: the transistor netlist, and the gate netlist that the whole-circuit benches run
+logic: build/logic/pg_logic.spice build/logic/pg_logic_gates.spice
 
 build/logic/pg_logic.json: rtl/pg_logic.sv scripts/synth.tcl
 	@mkdir -p $(@D)
@@ -41,6 +42,14 @@ build/logic/pg_logic.json: rtl/pg_logic.sv scripts/synth.tcl
 
 build/logic/pg_logic.spice: build/logic/pg_logic.json scripts/netlist_logic.py | venv
 	$(PYTHON) scripts/netlist_logic.py $< $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
+
+build/logic/pg_logic_gates.vvp: build/logic/pg_logic.json benches/logic/pg_logic_pins.v
+	iverilog -g2012 -gno-specify -s pg_logic_pins -o $@ benches/logic/pg_logic_pins.v build/logic/pg_logic.v \
+		$(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v > build/logic/gates.log 2>&1 \
+		|| { cat build/logic/gates.log; exit 1; }
+
+build/logic/pg_logic_gates.spice: spice/pg_logic_gates.spice.in build/logic/pg_logic_gates.vvp
+	sed 's|@VVP@|$(abspath build/logic/pg_logic_gates.vvp)|' $< > $@
 
 # device sweeps, EKV fit and sizing table
 sizing: build/design/ekv_fit.json | venv

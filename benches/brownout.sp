@@ -3,68 +3,106 @@ PaceGuard core supply dips, terminal count 8
 .include ../spice/paceguard.spice
 .include ../spice/pg_osc_core.spice
 
-* timeline in oscillator periods, placed after the first run
-.param period=500u first_edge=1m
-.param t_request={first_edge + 13.5*period}
-.param t_dip_pulse={first_edge + 17.5*period}
-.param t_dip_balance={t_dip_pulse + 6*period}
-.param t_dip_idle={t_dip_balance + 6*period}
-.param dip=2u edge=200n
-
-* core supply with three 2 us dips to 0
-vcore core 0 pwl(0 0 100u {vdd}
-+ {t_dip_pulse} {vdd} {t_dip_pulse+edge} 0 {t_dip_pulse+dip} 0 {t_dip_pulse+dip+edge} {vdd}
-+ {t_dip_balance} {vdd} {t_dip_balance+edge} 0 {t_dip_balance+dip} 0 {t_dip_balance+dip+edge} {vdd}
-+ {t_dip_idle} {vdd} {t_dip_idle+edge} 0 {t_dip_idle+dip} 0 {t_dip_idle+dip+edge} {vdd})
+* Core supply: a 100 us ramp, times a dip level that the control section sets at times counted in oscillator
+* periods. The dip level's 100 ns time constant gives the supply edges of about 200 ns, and each dip holds the
+* supply at 0 V for 2 us.
+vramp core_ramp 0 pwl(0 0 100u {vdd})
+vdip dip_level 0 0
+rdip dip_level dip 1k
+cdip dip 0 100p
+bcore core 0 v = v(core_ramp) * (1 - v(dip))
 rcore core vdd 1
 vstimulus stimulus 0 pwl(0 0 100u {vstim})
 rstimulus stimulus vstim 1
 
-* one request, served before the dips
+* request from the digital core, set by the control section, 100 ns edge
+vrequest request_level 0 0
+rrequest request_level request 1k
+crequest request 0 100p
 vdrive drive 0 {vdd}
-vrequest request 0 pwl(0 0 {t_request} 0 {t_request+100n} {vdd} {t_request+100u} {vdd} {t_request+100u+100n} 0)
 xdrive stim request drive 0 sg13g2_buf_1
 
-* static pins: trim 16, terminal count 8, test off
 xhigh high drive 0 sg13g2_tiehi
 xlow low drive 0 sg13g2_tielo
 xdut vdd 0 vstim stim low low low low high low low low high low low low low low low low electrode balance paceguard
 
-* electrode load
 ccouple electrode tissue 10u
 rtissue tissue return 500
 creturn return 0 10u
-* Give the series capacitors a DC path so that the operating point is defined.
 rrest tissue 0 1T
 cpin balance 0 1p
 
 .control
 save v(xdut.clk) v(electrode) v(xdut.gate) v(xdut.bal_en) v(xdut.xlogic.reset_n) v(vdd) v(vstim)
 
-* measure the period after power-up
-tran 5u 4.5m
+* Run past the fourth clock edge, then place the request and the dips in periods measured in this run: a request
+* at 13.5 periods after the first clock edge starts a pulse, and the dips fall during that pulse (17.5 periods),
+* during the balance phase after it (23.5) and while idle (29.5). 38 periods fit in 30 ms at every corner.
+stop when time > 3m
+tran 5u 30m
 let half_core = vecmax(v(vdd)) / 2
 meas tran edge_one when v(xdut.clk)=$&half_core rise=1
 meas tran edge_two when v(xdut.clk)=$&half_core rise=2
 meas tran edge_four when v(xdut.clk)=$&half_core rise=4
-let measured_period = (edge_four - edge_two) / 2
-let stop = edge_one + 38 * measured_period
-set stop = "$&stop"
-set edge = "$&edge_one"
-set period = "$&measured_period"
-alterparam period = $period
-alterparam first_edge = $edge
-reset
+let period = (edge_four - edge_two) / 2
+let request_high = vecmax(v(vdd))
+let request_low = 0
+let dip_on = 1
+let dip_off = 0
 
-* run the timeline
-tran 5u $stop
+let t_event = edge_one + 13.5 * period
+delete all
+stop when time > $&t_event
+resume
+alter vrequest dc = $&request_high
+let t_event = t_event + 100u
+delete all
+stop when time > $&t_event
+resume
+alter vrequest dc = $&request_low
+
+let dip_pulse = edge_one + 17.5 * period
+let t_event = dip_pulse
+delete all
+stop when time > $&t_event
+resume
+alter vdip dc = $&dip_on
+let t_event = t_event + 2u
+delete all
+stop when time > $&t_event
+resume
+alter vdip dc = $&dip_off
+
+let dip_balance = edge_one + 23.5 * period
+let t_event = dip_balance
+delete all
+stop when time > $&t_event
+resume
+alter vdip dc = $&dip_on
+let t_event = t_event + 2u
+delete all
+stop when time > $&t_event
+resume
+alter vdip dc = $&dip_off
+
+let dip_idle = edge_one + 29.5 * period
+let t_event = dip_idle
+delete all
+stop when time > $&t_event
+resume
+alter vdip dc = $&dip_on
+let t_event = t_event + 2u
+delete all
+stop when time > $&t_event
+resume
+alter vdip dc = $&dip_off
+delete all
+resume
+
+let window_end = edge_one + 38 * period
+let reached = (time[length(time)-1] ge window_end)
 let core_level = vecmax(v(vdd))
 let stimulus_level = vecmax(v(vstim))
-let dip_pulse = $edge + 17.5 * $period
-let dip_balance = dip_pulse + 6 * $period
-let dip_idle = dip_balance + 6 * $period
-
-* pulses that start after the first dip
 let count = length(time)
 let later = time[1,count-1]
 let step = later - time[0,count-2]
@@ -72,6 +110,10 @@ let high = v(electrode) gt (stimulus_level / 2)
 let rises = (high[1,count-1] - high[0,count-2]) gt 0.5
 let dip_pulses = mean(rises * (later gt dip_pulse)) * length(rises)
 let pulse_before = mean(rises * (later le dip_pulse)) * length(rises)
+if reached = 0
+  echo "brownout: the run ended before 38 periods; the dip window is incomplete"
+  let dip_pulses = -1
+end
 print pulse_before dip_pulses
 
 * reset held low after each dip, once the supply is back

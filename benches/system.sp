@@ -3,22 +3,17 @@ PaceGuard whole circuit, terminal count 8
 .include ../spice/paceguard.spice
 .include ../spice/pg_osc_core.spice
 
-* request timeline in oscillator periods, placed after the first run
-.param period=500u first_edge=1m
-.param t_first={first_edge + 13.5*period} w_first={0.25*period}
-.param t_early={first_edge + 21.5*period} t_early_end={first_edge + 28.5*period}
-.param t_late={first_edge + 30.5*period} t_late_end={first_edge + 35*period}
-
 * supplies
 vcore core 0 pwl(0 0 100u {vdd})
 rcore core vdd 1
 vstimulus stimulus 0 pwl(0 0 100u {vstim})
 rstimulus stimulus vstim 1
 
-* request from the digital core
-vrequest request 0 pwl(0 0 {t_first} 0 {t_first+100n} {vdd} {t_first+w_first} {vdd} {t_first+w_first+100n} 0
-+ {t_early} 0 {t_early+100n} {vdd} {t_early_end} {vdd} {t_early_end+100n} 0
-+ {t_late} 0 {t_late+100n} {vdd} {t_late_end} {vdd} {t_late_end+100n} 0)
+* request from the digital core: a level that the control section sets at times counted in oscillator periods,
+* with a 100 ns edge, through a core buffer
+vrequest request_level 0 0
+rrequest request_level request 1k
+crequest request 0 100p
 vdrive drive 0 {vdd}
 xdrive stim request drive 0 sg13g2_buf_1
 
@@ -36,27 +31,64 @@ rrest tissue 0 1T
 cpin balance 0 1p
 
 .control
-save v(xdut.clk) v(electrode) v(xdut.gate) v(xdut.bal_en) v(vdd) v(vstim)
+save v(xdut.clk) v(electrode) v(xdut.gate) v(xdut.bal_en) v(vdd) v(vstim) v(request)
 
-* measure the period after power-up
-tran 5u 4.5m
+* Run past the fourth clock edge, then place the requests in periods measured in this run (the oscillator's own
+* clock, edges 2 to 4). 45 periods take 23 ms at the typical corner; 36 ms covers them at the slowest corner too.
+stop when time > 3m
+tran 5u 36m
 let half_core = vecmax(v(vdd)) / 2
 meas tran edge_one when v(xdut.clk)=$&half_core rise=1
 meas tran edge_two when v(xdut.clk)=$&half_core rise=2
 meas tran edge_four when v(xdut.clk)=$&half_core rise=4
-let measured_period = (edge_four - edge_two) / 2
-let stop = edge_one + 45 * measured_period
-set stop = "$&stop"
-set edge = "$&edge_one"
-set period = "$&measured_period"
-alterparam period = $period
-alterparam first_edge = $edge
-reset
-
-* run the timeline
-tran 5u $stop
-let period_us = $period * 1e6
+let period = (edge_four - edge_two) / 2
+let period_us = period * 1e6
 print period_us
+let request_high = vecmax(v(vdd))
+let request_low = 0
+
+* first request at 13.5 periods, a quarter period wide
+let t_event = edge_one + 13.5 * period
+delete all
+stop when time > $&t_event
+resume
+alter vrequest dc = $&request_high
+let t_event = edge_one + 13.75 * period
+delete all
+stop when time > $&t_event
+resume
+alter vrequest dc = $&request_low
+
+* early request from 21.5 to 28.5 periods: it rises inside the interval that the first pulse starts and stays
+* high until after the interval flag sets
+let t_event = edge_one + 21.5 * period
+delete all
+stop when time > $&t_event
+resume
+alter vrequest dc = $&request_high
+let t_event = edge_one + 28.5 * period
+delete all
+stop when time > $&t_event
+resume
+alter vrequest dc = $&request_low
+
+* late request from 30.5 to 35 periods
+let t_event = edge_one + 30.5 * period
+delete all
+stop when time > $&t_event
+resume
+alter vrequest dc = $&request_high
+let t_event = edge_one + 35 * period
+delete all
+stop when time > $&t_event
+resume
+alter vrequest dc = $&request_low
+delete all
+resume
+
+* The late window ends 45 periods after the first edge; a run that does not reach it gives no late figure.
+let window_end = edge_one + 45 * period
+let reached = (time[length(time)-1] ge window_end)
 
 * count electrode pulses in each window
 let core_level = vecmax(v(vdd))
@@ -67,13 +99,17 @@ let step = later - time[0,count-2]
 let high = v(electrode) gt (stimulus_level / 2)
 let high_later = high[1,count-1]
 let rises = (high_later - high[0,count-2]) gt 0.5
-let t_first = $edge + 13.5 * $period
-let t_early = $edge + 21.5 * $period
-let t_late = $edge + 30.5 * $period
+let t_first = edge_one + 13.5 * period
+let t_early = edge_one + 21.5 * period
+let t_late = edge_one + 30.5 * period
 let powerup_pulses = mean(rises * (later lt t_first)) * length(rises)
 let first_pulses = mean(rises * (later ge t_first) * (later lt t_early)) * length(rises)
 let early_pulses = mean(rises * (later ge t_early) * (later lt t_late)) * length(rises)
-let late_pulses = mean(rises * (later ge t_late)) * length(rises)
+let late_pulses = mean(rises * (later ge t_late) * (later lt window_end)) * length(rises)
+if reached = 0
+  echo "system: the run ended before 45 periods; the late window is incomplete"
+  let late_pulses = -1
+end
 print powerup_pulses first_pulses early_pulses late_pulses
 
 * pulse width and switch overlap

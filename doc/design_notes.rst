@@ -82,13 +82,38 @@ Second STIM edge around acceptance
 Whole circuit
 -------------
 
-Simulator stops at the logic's clock edges (open)
-   The whole circuit stops with "timestep too small" near its first clock edges or during the core supply ramp,
-   in every option set tried (gear and trapezoidal integration, reltol 1e-3 to 1e-4, KLU, gmin, rshunt, more
-   Newton iterations, supply decoupling). Without the logic the same deck runs. Two toggling sg13g2_dfrbpq_1
-   cells alone show the cause: with the default step control the solver takes steps of tens of nanoseconds
-   across the flip-flop's regenerative transitions, accepts wrong states and then stops. With trtol 0.3 and 1 ns
-   clock edges the pair counts correctly, but with 1 us clock edges it toggles twice an edge, which is the
-   flip-flop's real behaviour for such a slow edge. A transient of the oscillator core alone on the schematic at typ
-   gave the clock 1.1 ns rising and 3.8 ns falling edges, but its internal node ``sharp`` slews for about a microsecond, and the whole circuit still stops
-   at the falling clock edge with trtol 0.3. The system, brownout and idle benches therefore give no figure yet.
+Simulator stops on a NaN in the device models (open)
+   The whole circuit, and 6 of 20 runs of the oscillator core alone (osc_supply's deck at fast_hot, supplies from
+   1.04 to 1.325 V), stop with "timestep too small" down to a step of 1e-18 s. ``show all`` after such a stop
+   prints NaN for every device's currents, and the trouble node that ngspice names is always the first free node
+   of the netlist (vdd, trim_high, x1.net12), so the whole solution has become NaN rather than one node failing
+   to converge. Once it is NaN, no smaller step recovers. Three toggling sg13g2_dfrbpq_1 cells with a 1 us reset
+   edge stop the same way, with lv transistors only, so the lv MOS model takes part; the kit's compiled model is
+   byte-for-byte what OpenVAF builds from the kit's source for a generic CPU, and compiling it without its
+   safe-operating-area checks gives the same stop. Options tried on the stopping decks: gear and trapezoidal
+   integration, maxord 1, reltol 1e-3 and 1e-4, abstol 1e-12 to 1e-15, vntol, chgtol, trtol 0.3 to 7, maximum
+   steps from 1 us down to 2 ns, gmin, gshunt, rshunt, cshunt, KLU, itl4 and one thread. None removes the stop in
+   general; each moves it.
+
+   With the sizes of this design the current tolerance should be below the 1 pA default anyway: the bias branches
+   carry nanoamps and the comparator output a few nanoamps. abstol = 10 fA is now the project's setting, and with
+   it the 20 oscillator runs above all finish.
+
+   The logic's transistor netlist is the most frequent source of the stop, and slow edges into its flip-flops are
+   where the solution is least certain: with a 4 ns clock edge or a 1 us reset edge, a toggling flip-flop's next
+   state depends on the step sizes, which is a real race inside the cell that the benches must not lean on.
+   The whole-circuit benches therefore run the logic as its synthesised gate netlist (build/logic/pg_logic.v with
+   the kit's cell models) in Icarus through d_cosim, with inputs read at half of the logic's own supply and outputs
+   that follow that supply behind 3 kOhm (spice/pg_logic_gates.spice.in). The transistor netlist is still built,
+   and a whole-circuit run on it is listed as open. The logic's leakage is not in the gate view.
+
+   Icarus runs once in a process: a second d_cosim instance or a second transient after ``reset`` finds the
+   simulation already used and sees no ports. The system bench therefore measures the period and places its
+   requests within one transient, stopping at each request time and setting the request level with ``alter``.
+
+   With these two changes the system bench at typ runs through power-up, the first request and the start of its
+   pulse (period 509.84 us, first_pulses 1), and then stops on the same NaN within 3 us of the pulse start, at a
+   clock edge while the pass switch charges the electrode's 10 uF. With the balance resistor's rppd replaced by an
+   ideal 2 kOhm resistor, as a diagnosis only, the run gets through the whole 509.85 us pulse and stops at the
+   start of the balance phase instead. The output bench, which drives the same output stage from ideal sources,
+   finishes at all three corners.
