@@ -79,6 +79,20 @@ Second STIM edge around acceptance
    the pulse and its gap, after the interval flag has fallen. ``make logic-bench`` places the second edge at every
    quarter period from a quarter to four periods after a request.
 
+Oscillator
+----------
+
+Period moves 3.4 % over the core supply at fast_hot (open)
+   ``osc_supply`` in the sign-off run of 2026-12-22 gives 0.28 % at typ but 3.36 % at fast_hot (period 307 us),
+   against 2 %. The cause is not analysed yet; the comparator delay is the first suspect, since its share of a
+   307 us period is the largest of the three corners. At slow_cold one of the three supply runs stops on the NaN
+   described under Whole circuit.
+
+Trim runs stop at slow_cold and fast_hot (open)
+   The trim bench starts every code from power-up. At typ all 32 runs finish (range -27.9 % to +26.1 %, largest
+   step 1.77 %, monotonic), but 6 of 32 runs at slow_cold and 10 of 32 at fast_hot stop on the same NaN, so those
+   corners give no trim figure.
+
 Whole circuit
 -------------
 
@@ -115,5 +129,8 @@ Simulator stops on a NaN in the device models (open)
    pulse (period 509.84 us, first_pulses 1), and then stops on the same NaN within 3 us of the pulse start, at a
    clock edge while the pass switch charges the electrode's 10 uF. With the balance resistor's rppd replaced by an
    ideal 2 kOhm resistor, as a diagnosis only, the run gets through the whole 509.85 us pulse and stops at the
-   start of the balance phase instead. The output bench, which drives the same output stage from ideal sources,
-   finishes at all three corners.
+   start of the balance phase instead. A weak keeper from the ramp buffer's ``clock_b`` back to ``sharp``, which
+   makes the clock edge snap, moves the stop to 21 us after the pulse start; it is not kept. The output bench, which
+   drives the same output stage from ideal sources, finishes at all three corners. The sign-off run of 2026-12-22
+   stops the same way at slow_cold (13.0 ms) and fast_hot (5.62 ms), each time after one pulse for the first
+   request and none before it.

@@ -34,7 +34,8 @@ First review
    * - R3
      - Fixed request times in the whole-circuit bench fail at the slow or the fast corner.
      - Serious
-     - The ``system`` bench measures the period in a first run and places its requests in periods.
+     - The ``system`` bench measures the period over its first four clock edges and places its requests in periods
+       within the same transient.
      - early_request and late_request at every corner
    * - R4
      - With VSTIM up and VDD at 0 the level shifter can settle with the pass switch on.

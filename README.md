@@ -22,14 +22,47 @@ capacitor, so one TEST measurement per die sets the trim code and the terminal c
 
 ## Results
 
-No whole sign-off run has finished yet, so there is no table from spec/table.md. The figures below come from
-single benches run with `signoff sim signoff/paceguard.toml BENCH --corner typ` on the schematic at the typical
-corner. The system, brownout and idle benches stop in ngspice at the logic's first clock edges and give no figure
-yet (see doc/design_notes.rst). signoff/pending lists every open row.
+The table is spec/table.md of `signoff run signoff/paceguard.toml --only spec`, run on 2026-12-22 on the circuits
+and benches of commit e39b9cd at the three corners (typ, slow_cold, fast_hot). Every figure is from the schematic;
+none is yet from the extracted layout or from the model. That run judges the rows only, so it ends
+`SIGNOFF PARTIAL`; its spec check came out open, with every failure on signoff/pending. The whole-circuit benches
+run the logic as its synthesised gate netlist in Icarus, not on transistors, and they stop on a NaN in the device
+models after the first pulse starts (see doc/design_notes.rst, "Simulator stops on a NaN in the device models"), so
+the request rows have no figure yet. The idle current has no logic leakage in it for the same reason.
 
-| Row | Bench | Figure at typ | Limit | Source |
-|---|---|---|---|---|
-| period_supply | osc_supply | 0.277 % | at most 2 % | schematic (the row is judged on the extracted core) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Refractory interval after trim, both ends of the core supply, with mismatch (model) | at least 300, at most 390 |  | ms |  |  |  | not measured |
+| Refractory interval after trim, stretch target (model) | at least 310, at most 360 |  | ms |  |  |  | not measured (stretch) |
+| Pulses after a request inside the interval, terminal count 8, whole circuit on transistors | at least 0, at most 0 |  |  |  |  |  | not measured |
+| Pulses after a request past the interval, terminal count 8, whole circuit on transistors | at least 1, at most 1 |  |  |  |  |  | not measured |
+| Pulses after a request inside the interval, terminal count 8, every corner | at least 0, at most 0 |  |  |  |  |  | not measured |
+| Pulses after a request past the interval, terminal count 8, every corner | at least 1, at most 1 |  |  |  |  |  | not measured |
+| Oscillator period change from 1.08 V to 1.32 V core supply, as a share of the period at 1.2 V (extracted core) | at most 2 |  | % |  |  |  | not measured |
+| Reference current at 90% of its final value, from the start of a 100 us core supply ramp | at most 1000 | 102.3 | us | slow_cold | 38.024 | 102.3 | met on the schematic |
+| Largest magnitude of the self-biased reference's loop gain over frequency, at its operating point | at most 0.8 | 0.31472 |  | typ | 0.3007 | 0.31472 | met on the schematic |
+| Leading-edge electrode amplitude as a share of the stimulus supply, into the bench load | at least 95 | 97.86 | % | slow_cold | 97.86 | 98.617 | met on the schematic |
+| Core supply current with no request, averaged over whole oscillator periods of a transient | at most 100 | 36.033 | nA | typ | 36.033 | 36.033 | met on the schematic |
+| Largest difference between the model's oscillator period and the extracted core's, as a share of the core's | at most 2 |  | % |  |  |  | not measured |
+| Failed checks of the self-checking logic bench against its reference model | at least 0, at most 0 |  |  |  |  |  | not measured |
+| Output bits still unknown after reset in Icarus | at least 0, at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Violations left in the routed logic by the flow's router and DRC | at least 0, at most 0 |  |  |  |  |  | not measured |
+| Period at code 0 against code 16 | at most -25 |  | % |  |  |  | not measured |
+| Period at code 31 against code 16 | at least 25 |  | % |  |  |  | not measured |
+| Largest step between neighbouring codes, as a share of the code-16 period | at most 2 |  | % |  |  |  | not measured |
+| 1 when the period rises with every code step | at least 1, at most 1 |  |  |  |  |  | not measured |
+| Pulses before the first request, from power-up | at least 0, at most 0 |  |  |  |  |  | not measured |
+| Pulses after the first request, made once the interval has passed | at least 1, at most 1 |  |  |  |  |  | not measured |
+| Time with both the pass and the balance switch on, whole circuit | at most 0 |  | ns |  |  |  | not measured |
+| Pulses caused by 2 us core supply dips while idle, during a pulse and during balance | at least 0, at most 0 |  |  |  |  |  | not measured |
+| Time with both switches on around the core supply dips | at most 0 |  | ns |  |  |  | not measured |
+| Logic resets seen after the core supply dips | at least 1 |  |  |  |  |  | not measured |
+| Electrode pulses with the stimulus supply up and the core supply at 0, or lost during a pulse | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
+| Electrode leakage from the stimulus supply outside a pulse, both switches off | at most 10 | 8.4124 | nA | fast_hot | 0.00072227 | 8.4124 | met on the schematic |
+
+signoff/pending lists every open row with its best figure and reason.
 
 ## Pins
 
@@ -46,14 +79,16 @@ yet (see doc/design_notes.rst). signoff/pending lists every open row.
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Yosys with `read_slang`, Icarus Verilog 13 and
-Python 3 with `venv`. Sign-off uses `signoff`, the sign-off command installed on the design machines; it is a tool
-that the project needs and does not contain. Only a run whose last line reads `SIGNOFF PASS` is signed off. A run
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library
+(`ivlng`), xschem, Yosys with `read_slang`, Icarus Verilog 13 built with `libvvp`, and Python 3 with `venv`.
+Sign-off uses `signoff`, the sign-off command installed on the design machines; it is a tool that the project needs
+and does not contain. Only a run whose last line reads `SIGNOFF PASS` is signed off. A run
 that ends `SIGNOFF OPEN` has every failure on the list in `signoff/pending`, which is what a first transistor cut
 looks like.
 
 On a fresh machine, these two commands do all the set-up. The first builds the netlists and the logic and runs the
-whole circuit at the typical corner, and the second runs the tests.
+whole circuit at the typical corner (today that run stops after the first pulse starts, as the results say), and
+the second runs the tests.
 
 ```
 make system
@@ -72,9 +107,9 @@ signoff sim signoff/paceguard.toml trim --corner typ
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells, one schematic a block, with the reason for each size beside the device |
-| `spice/` | The oscillator core and the top level, in hand-written SPICE |
+| `spice/` | The oscillator core and the top level, in hand-written SPICE, and the template of the logic's gate view for the whole-circuit benches |
 | `rtl/` | The interval logic in SystemVerilog, synthesised to the kit's cells by `make logic` |
-| `benches/` | ngspice testbenches, one deck a bench |
+| `benches/` | ngspice testbenches, one deck a bench; `benches/logic/` wraps the gate netlist for ngspice's d_cosim |
 | `design/` | Device sweeps, the EKV fit and the sizing table |
 | `scripts/` | Synthesis and the logic netlister |
 | `tests/` | pytest tests and the Icarus logic bench |
