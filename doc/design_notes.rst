@@ -125,12 +125,13 @@ Simulator stops on a NaN in the device models (open)
    simulation already used and sees no ports. The system bench therefore measures the period and places its
    requests within one transient, stopping at each request time and setting the request level with ``alter``.
 
-   With these two changes the system bench at typ runs through power-up, the first request and the start of its
-   pulse (period 509.84 us, first_pulses 1), and then stops on the same NaN within 3 us of the pulse start, at a
-   clock edge while the pass switch charges the electrode's 10 uF. With the balance resistor's rppd replaced by an
-   ideal 2 kOhm resistor, as a diagnosis only, the run gets through the whole 509.85 us pulse and stops at the
-   start of the balance phase instead. A weak keeper from the ramp buffer's ``clock_b`` back to ``sharp``, which
-   makes the clock edge snap, moves the stop to 21 us after the pulse start; it is not kept. The output bench, which
-   drives the same output stage from ideal sources, finishes at all three corners. The sign-off run of 2026-12-22
-   stops the same way at slow_cold (13.0 ms) and fast_hot (5.62 ms), each time after one pulse for the first
-   request and none before it.
+   With these two changes the system bench at typ runs through power-up, the first request and the start of its pulse
+   (period 509.84 us, first_pulses 1), and then stops on the same NaN within 3 us of the pulse start, at a clock edge
+   while the pass switch charges the electrode's 10 uF. With the balance resistor's rppd replaced by an ideal 2 kOhm
+   resistor, as a diagnosis only, the run gets through the whole 509.85 us pulse and stops at the end of the pulse
+   instead; with every rhigh and rppd replaced by ideal resistors it also stops at the end of the pulse (9.19 ms),
+   where the pass switch opens, so the MOS models take part there. A weak keeper from the ramp buffer's ``clock_b``
+   back to ``sharp``, which makes the clock edge snap, moves the stop to 21 us after the pulse start; it is not kept.
+   The output bench, which drives the same output stage from ideal sources, finishes at all three corners. The
+   sign-off run of 2026-12-22 stops the same way at slow_cold (13.0 ms) and fast_hot (5.62 ms), each time after one
+   pulse for the first request and none before it.

@@ -17,27 +17,27 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l8 lab=pbias}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l9 lab=pbias}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l10 lab=vdd}
 T {pbias unit, W 1u L 10u: 5 nA at IC
-0.26} 50 -220 0 0 0.2 0.2 {}
+0.38} 50 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MP2 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l12 lab=pbias}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l13 lab=nbias}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l14 lab=vdd}
-T {IC 0.26, 5 nA: L 10u keeps the
+T {IC 0.38, 5 nA: L 10u keeps the
 mirror within 1%} 450 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1[7:0] l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l15 lab=pbias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l16 lab=nbias}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l17 lab=degen}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l18 lab=vss}
-T {K = 8 units, IC 0.015 each, 5 nA in
+T {K = 8 units, IC 0.021 each, 5 nA in
 all: 69 mV across R1 at typ} 50 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN2 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l19 lab=nbias}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l20 lab=nbias}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l22 lab=vss}
-T {IC 0.12, 5 nA: VDS of 5.5 UT keeps
+T {IC 0.17, 5 nA: VDS of 5.5 UT keeps
 it saturated} 450 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R1[87:0] w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l23 lab=degen,degen[87:1]}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 820 -230 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l30 lab=pbias}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l31 lab=vth}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l32 lab=vdd}
-T {two pbias units, 10 nA at IC 0.26} 850 -220 0 0 0.2 0.2 {}
+T {two pbias units, 10 nA at IC 0.38} 850 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 820 0 0 0 {name=R2[187:0] w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l33 lab=vth,vth[187:1]}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l34 lab=vth[187:1],vss}

@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 320 -230 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -200 0 1 {name=l6 lab=pbias}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l7 lab=limit}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l8 lab=vdd}
-T {IC 0.15, 3 nA: caps the first stage's crowbar current while cmp slews} 360 -210 0 0 0.2 0.2 {}
+T {IC 0.38, 3 nA: caps the first stage's crowbar current while cmp slews} 360 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=MP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -90 0 1 {name=l9 lab=limit}
 C {devices/lab_pin.sym} 280 -60 0 1 {name=l10 lab=cmp}
