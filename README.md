@@ -27,8 +27,8 @@ and benches of commit e39b9cd at the three corners (typ, slow_cold, fast_hot). E
 none is yet from the extracted layout or from the model. That run judges the rows only, so it ends
 `SIGNOFF PARTIAL`; its spec check came out open, with every failure on signoff/pending. The whole-circuit benches
 run the logic as its synthesised gate netlist in Icarus, not on transistors, and they stop on a NaN in the device
-models after the first pulse starts (see doc/design_notes.rst, "Simulator stops on a NaN in the device models"), so
-the request rows have no figure yet. The idle current has no logic leakage in it for the same reason.
+models after the first pulse starts (design notes, Whole circuit, "Simulator stops on a NaN in the device
+models"), so the request rows have no figure yet. The idle current has no logic leakage in it for the same reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
