@@ -31,6 +31,8 @@ rtissue tissue return 500
 creturn return 0 10u
 rrest tissue 0 1T
 cpin balance 0 1p
+* pad, ESD and lead capacitance of the ELECTRODE pin, an estimate until the pad ring is drawn
+cpad electrode 0 5p
 
 .control
 save v(xdut.clk) v(electrode) v(xdut.gate) v(xdut.bal_en) v(xdut.xlogic.reset_n) v(vdd) v(vstim)

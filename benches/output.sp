@@ -25,6 +25,8 @@ rtissue tissue tissue_store 500
 cstore tissue_store 0 10u
 * Give the series capacitors a DC path so that the operating point is defined.
 rrest tissue 0 1T
+* pad, ESD and lead capacitance of the ELECTRODE pin, an estimate until the pad ring is drawn
+cpad electrode 0 5p
 
 .control
 save v(electrode) v(gate) v(vstim) v(balance_enable) i(vpass_current)

@@ -29,6 +29,8 @@ creturn return 0 10u
 * Give the series capacitors a DC path so that the operating point is defined.
 rrest tissue 0 1T
 cpin balance 0 1p
+* pad, ESD and lead capacitance of the ELECTRODE pin, an estimate until the pad ring is drawn
+cpad electrode 0 5p
 
 .control
 save v(xdut.clk) v(electrode) v(xdut.gate) v(xdut.bal_en) v(vdd) v(vstim) v(request)

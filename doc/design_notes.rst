@@ -135,3 +135,17 @@ Simulator stops on a NaN in the device models (open)
    The output bench, which drives the same output stage from ideal sources, finishes at all three corners. The
    sign-off run of 2026-12-22 stops the same way at slow_cold (13.0 ms) and fast_hot (5.62 ms), each time after one
    pulse for the first request and none before it.
+
+Electrode pin without its pad capacitance
+   The benches loaded ELECTRODE with the 10 uF coupling capacitor and the tissue only. ELECTRODE and the tissue node
+   then had no capacitance of their own to VSS beyond the switches' junctions, while each time step joined them
+   through 10 uF/dt, many decades above everything else on the two nodes. The likely cause of the NaN in the system
+   bench is this badly conditioned pair while the pass switch starts and ends a pulse of several milliamps; it was
+   not proven further.
+   A real ELECTRODE pin carries its pad, ESD and lead capacitance; 5 pF is now part of the electrode load of the
+   system, brownout, idle and output benches, as an estimate until the pad ring is drawn. With it the system bench at
+   typ runs its whole timeline (period 509.85 us; 0 pulses at power-up, 1 for the first request, 0 for the early
+   request, 1 for the late request, 509.86 us pulse, 0 ns overlap) in 178 s of one thread. 20 pF gives the same
+   counts. In the sign-off run of 2026-12-22 the system bench meets every row at all three
+   corners; the brownout bench meets its rows at typ and fast_hot, and at slow_cold it stops on the NaN at 1.56 ms,
+   before its first event.

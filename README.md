@@ -22,27 +22,29 @@ capacitor, so one TEST measurement per die sets the trim code and the terminal c
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/paceguard.toml --only spec`, run on 2026-12-22 on the circuits
-and benches of commit e39b9cd at the three corners (typ, slow_cold, fast_hot). Every figure is from the schematic;
-none is yet from the extracted layout or from the model. That run judges the rows only, so it ends
-`SIGNOFF PARTIAL`; its spec check came out open, with every failure on signoff/pending. The whole-circuit benches
-run the logic as its synthesised gate netlist in Icarus, not on transistors, and they stop on a NaN in the device
-models after the first pulse starts (design notes, Whole circuit, "Simulator stops on a NaN in the device
-models"), so the request rows have no figure yet. The idle current has no logic leakage in it for the same reason.
+The table is spec/table.md of a whole `signoff run signoff/paceguard.toml`, run on 2026-12-22 at the three corners
+(typ, slow_cold, fast_hot) on the circuits and benches of the commit that added the electrode pad capacitance
+("Electrode pad capacitance in the benches"); it ended `SIGNOFF OPEN`, with every failure on signoff/pending. Every
+figure is from the schematic; none is yet from the extracted layout or from the model. The whole-circuit benches
+run the logic as its synthesised gate netlist in Icarus, not on transistors (design notes, Whole circuit,
+"Simulator stops on a NaN in the device models"), so the request rows are met with the logic as gates and the idle
+current has no logic leakage in it. A row reads "not measured" where any of its corners gave no figure: the trim
+and brownout runs at slow_cold (and trim at fast_hot) stop on that NaN; signoff/pending gives the figures of the
+corners that ran.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Refractory interval after trim, both ends of the core supply, with mismatch (model) | at least 300, at most 390 |  | ms |  |  |  | not measured |
 | Refractory interval after trim, stretch target (model) | at least 310, at most 360 |  | ms |  |  |  | not measured (stretch) |
-| Pulses after a request inside the interval, terminal count 8, whole circuit on transistors | at least 0, at most 0 |  |  |  |  |  | not measured |
-| Pulses after a request past the interval, terminal count 8, whole circuit on transistors | at least 1, at most 1 |  |  |  |  |  | not measured |
-| Pulses after a request inside the interval, terminal count 8, every corner | at least 0, at most 0 |  |  |  |  |  | not measured |
-| Pulses after a request past the interval, terminal count 8, every corner | at least 1, at most 1 |  |  |  |  |  | not measured |
+| Pulses after a request inside the interval, terminal count 8, whole circuit on transistors | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
+| Pulses after a request past the interval, terminal count 8, whole circuit on transistors | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
+| Pulses after a request inside the interval, terminal count 8, every corner | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
+| Pulses after a request past the interval, terminal count 8, every corner | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
 | Oscillator period change from 1.08 V to 1.32 V core supply, as a share of the period at 1.2 V (extracted core) | at most 2 |  | % |  |  |  | not measured |
 | Reference current at 90% of its final value, from the start of a 100 us core supply ramp | at most 1000 | 102.3 | us | slow_cold | 38.024 | 102.3 | met on the schematic |
 | Largest magnitude of the self-biased reference's loop gain over frequency, at its operating point | at most 0.8 | 0.31472 |  | typ | 0.3007 | 0.31472 | met on the schematic |
 | Leading-edge electrode amplitude as a share of the stimulus supply, into the bench load | at least 95 | 97.86 | % | slow_cold | 97.86 | 98.617 | met on the schematic |
-| Core supply current with no request, averaged over whole oscillator periods of a transient | at most 100 | 36.033 | nA | typ | 36.033 | 36.033 | met on the schematic |
+| Core supply current with no request, averaged over whole oscillator periods of a transient | at most 100 | 36.048 | nA | typ | 36.048 | 36.048 | met on the schematic |
 | Largest difference between the model's oscillator period and the extracted core's, as a share of the core's | at most 2 |  | % |  |  |  | not measured |
 | Failed checks of the self-checking logic bench against its reference model | at least 0, at most 0 |  |  |  |  |  | not measured |
 | Output bits still unknown after reset in Icarus | at least 0, at most 0 |  |  |  |  |  | not measured |
@@ -53,16 +55,14 @@ models"), so the request rows have no figure yet. The idle current has no logic 
 | Period at code 31 against code 16 | at least 25 |  | % |  |  |  | not measured |
 | Largest step between neighbouring codes, as a share of the code-16 period | at most 2 |  | % |  |  |  | not measured |
 | 1 when the period rises with every code step | at least 1, at most 1 |  |  |  |  |  | not measured |
-| Pulses before the first request, from power-up | at least 0, at most 0 |  |  |  |  |  | not measured |
-| Pulses after the first request, made once the interval has passed | at least 1, at most 1 |  |  |  |  |  | not measured |
-| Time with both the pass and the balance switch on, whole circuit | at most 0 |  | ns |  |  |  | not measured |
+| Pulses before the first request, from power-up | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
+| Pulses after the first request, made once the interval has passed | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
+| Time with both the pass and the balance switch on, whole circuit | at most 0 | 0 | ns | typ | 0 | 0 | met on the schematic |
 | Pulses caused by 2 us core supply dips while idle, during a pulse and during balance | at least 0, at most 0 |  |  |  |  |  | not measured |
 | Time with both switches on around the core supply dips | at most 0 |  | ns |  |  |  | not measured |
 | Logic resets seen after the core supply dips | at least 1 |  |  |  |  |  | not measured |
 | Electrode pulses with the stimulus supply up and the core supply at 0, or lost during a pulse | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Electrode leakage from the stimulus supply outside a pulse, both switches off | at most 10 | 8.4124 | nA | fast_hot | 0.00072227 | 8.4124 | met on the schematic |
-
-signoff/pending lists every open row with its best figure and reason.
 
 ## Pins
 
@@ -87,8 +87,7 @@ that ends `SIGNOFF OPEN` has every failure on the list in `signoff/pending`, whi
 looks like.
 
 On a fresh machine, these two commands do all the set-up. The first builds the netlists and the logic and runs the
-whole circuit at the typical corner (today that run stops after the first pulse starts, as the results say), and
-the second runs the tests.
+whole circuit at the typical corner, and the second runs the tests.
 
 ```
 make system
