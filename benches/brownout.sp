@@ -22,13 +22,16 @@ crequest request 0 100p
 vdrive drive 0 {vdd}
 xdrive stim request drive 0 sg13g2_buf_1
 
+* static pins: trim 16, terminal count 8, test off
 xhigh high drive 0 sg13g2_tiehi
 xlow low drive 0 sg13g2_tielo
 xdut vdd 0 vstim stim low low low low high low low low high low low low low low low low electrode balance paceguard
 
+* electrode load
 ccouple electrode tissue 10u
 rtissue tissue return 500
 creturn return 0 10u
+* Give the series capacitors a DC path so that the operating point is defined.
 rrest tissue 0 1T
 cpin balance 0 1p
 * pad, ESD and lead capacitance of the ELECTRODE pin, an estimate until the pad ring is drawn
@@ -47,57 +50,33 @@ meas tran edge_one when v(xdut.clk)=$&half_core rise=1
 meas tran edge_two when v(xdut.clk)=$&half_core rise=2
 meas tran edge_four when v(xdut.clk)=$&half_core rise=4
 let period = (edge_four - edge_two) / 2
-let request_high = vecmax(v(vdd))
-let request_low = 0
-let dip_on = 1
-let dip_off = 0
+let core_high = vecmax(v(vdd))
 
-let t_event = edge_one + 13.5 * period
-delete all
-stop when time > $&t_event
-resume
-alter vrequest dc = $&request_high
-let t_event = t_event + 100u
-delete all
-stop when time > $&t_event
-resume
-alter vrequest dc = $&request_low
-
+* Events in periods after the first edge: the request from 13.5 periods for 100 us, and a 2 us dip at 17.5 (during
+* the pulse), 23.5 (during balance) and 29.5 (idle). At each time the run stops and sets both levels.
+let t_request = edge_one + 13.5 * period
 let dip_pulse = edge_one + 17.5 * period
-let t_event = dip_pulse
-delete all
-stop when time > $&t_event
-resume
-alter vdip dc = $&dip_on
-let t_event = t_event + 2u
-delete all
-stop when time > $&t_event
-resume
-alter vdip dc = $&dip_off
-
 let dip_balance = edge_one + 23.5 * period
-let t_event = dip_balance
-delete all
-stop when time > $&t_event
-resume
-alter vdip dc = $&dip_on
-let t_event = t_event + 2u
-delete all
-stop when time > $&t_event
-resume
-alter vdip dc = $&dip_off
-
 let dip_idle = edge_one + 29.5 * period
-let t_event = dip_idle
-delete all
-stop when time > $&t_event
-resume
-alter vdip dc = $&dip_on
-let t_event = t_event + 2u
-delete all
-stop when time > $&t_event
-resume
-alter vdip dc = $&dip_off
+compose event_times values $&t_request $&t_request $&dip_pulse $&dip_pulse $&dip_balance $&dip_balance $&dip_idle $&dip_idle
+let event_times[1] = t_request + 100u
+let event_times[3] = dip_pulse + 2u
+let event_times[5] = dip_balance + 2u
+let event_times[7] = dip_idle + 2u
+compose request_levels values 1 0 0 0 0 0 0 0
+compose dip_levels values 0 0 1 0 1 0 1 0
+let k = 0
+while k < length(event_times)
+  let t_event = event_times[k]
+  let request_level = request_levels[k] * core_high
+  let dip_level = dip_levels[k]
+  delete all
+  stop when time > $&t_event
+  resume
+  alter vrequest dc = $&request_level
+  alter vdip dc = $&dip_level
+  let k = k + 1
+end
 delete all
 resume
 

@@ -46,45 +46,23 @@ meas tran edge_four when v(xdut.clk)=$&half_core rise=4
 let period = (edge_four - edge_two) / 2
 let period_us = period * 1e6
 print period_us
-let request_high = vecmax(v(vdd))
-let request_low = 0
+let core_high = vecmax(v(vdd))
 
-* first request at 13.5 periods, a quarter period wide
-let t_event = edge_one + 13.5 * period
-delete all
-stop when time > $&t_event
-resume
-alter vrequest dc = $&request_high
-let t_event = edge_one + 13.75 * period
-delete all
-stop when time > $&t_event
-resume
-alter vrequest dc = $&request_low
-
-* early request from 21.5 to 28.5 periods: it rises inside the interval that the first pulse starts and stays
-* high until after the interval flag sets
-let t_event = edge_one + 21.5 * period
-delete all
-stop when time > $&t_event
-resume
-alter vrequest dc = $&request_high
-let t_event = edge_one + 28.5 * period
-delete all
-stop when time > $&t_event
-resume
-alter vrequest dc = $&request_low
-
-* late request from 30.5 to 35 periods
-let t_event = edge_one + 30.5 * period
-delete all
-stop when time > $&t_event
-resume
-alter vrequest dc = $&request_high
-let t_event = edge_one + 35 * period
-delete all
-stop when time > $&t_event
-resume
-alter vrequest dc = $&request_low
+* Requests in periods after the first edge: the first from 13.5 to 13.75 (a quarter period wide); the early one
+* from 21.5 to 28.5, rising inside the interval that the first pulse starts and staying high until after the
+* interval flag sets; the late one from 30.5 to 35. At each time the run stops and the request level is set.
+compose event_periods values 13.5 13.75 21.5 28.5 30.5 35
+compose event_levels values 1 0 1 0 1 0
+let k = 0
+while k < length(event_periods)
+  let t_event = edge_one + event_periods[k] * period
+  let level = event_levels[k] * core_high
+  delete all
+  stop when time > $&t_event
+  resume
+  alter vrequest dc = $&level
+  let k = k + 1
+end
 delete all
 resume
 

@@ -23,8 +23,8 @@ capacitor, so one TEST measurement per die sets the trim code and the terminal c
 ## Results
 
 The table is spec/table.md of a whole `signoff run signoff/paceguard.toml`, run on 2026-12-22 at the three corners
-(typ, slow_cold, fast_hot) on the circuits and benches of the commit that added the electrode pad capacitance
-("Electrode pad capacitance in the benches"); it ended `SIGNOFF OPEN`, with every failure on signoff/pending. Every
+(typ, slow_cold, fast_hot) on the circuits and benches of commit b3c776c, which .ci/run also ran on a clean clone;
+both ended `SIGNOFF OPEN`, with every failure on signoff/pending. Every
 figure is from the schematic; none is yet from the extracted layout or from the model. The whole-circuit benches
 run the logic as its synthesised gate netlist in Icarus, not on transistors (design notes, Whole circuit,
 "Simulator stops on a NaN in the device models"), so the request rows are met with the logic as gates and the idle
