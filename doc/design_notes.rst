@@ -136,6 +136,12 @@ Simulator stops on a NaN in the device models (open)
    sign-off run of 2026-12-22 stops the same way at slow_cold (13.0 ms) and fast_hot (5.62 ms), each time after one
    pulse for the first request and none before it.
 
+Logic unknown after the first clock edges in the gate view
+   With the gate view's input bridges reading 0 below 45 % and 1 above 55 % of VDD, every clock edge passed through
+   an unknown; the kit's flip-flop models took the unknown edge, and pulse, balance and the counter stayed unknown
+   for the whole system run, which then counted no pulses. One threshold at 50 % of VDD, in_low = in_high, removes
+   the unknown band (spice/pg_logic_gates.spice.in).
+
 Electrode pin without its pad capacitance
    The benches loaded ELECTRODE with the 10 uF coupling capacitor and the tissue only. ELECTRODE and the tissue node
    then had no capacitance of their own to VSS beyond the switches' junctions, while each time step joined them
