@@ -15,7 +15,7 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 .PHONY: all venv netlists logic logic-bench sizing test system signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists logic
+all: netlists logic layout
 
 # Python packages, in a build-local environment
 venv: $(VENV)/done
@@ -51,6 +51,21 @@ build/logic/pg_logic_gates.vvp: build/logic/pg_logic.json benches/logic/pg_logic
 build/logic/pg_logic_gates.spice: spice/pg_logic_gates.spice.in build/logic/pg_logic_gates.vvp
 	sed 's|@VVP@|$(abspath build/logic/pg_logic_gates.vvp)|' $< > $@
 
+# oscillator core layout, one KLayout script for the four leaf cells, and its plot
+LAYOUT_CELLS := pg_bias pg_comparator pg_trimcap pg_ramp
+LAYOUTS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+.PHONY: layout layout-plot
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/pg_osc_core.py
+	@mkdir -p build/layout
+	$(KLAYOUT) -r layout/pg_osc_core.py
+
+layout-plot: $(LAYOUTS) scripts/plot_layout.py
+	$(KLAYOUT) -r scripts/plot_layout.py
+
 # device sweeps, EKV fit and sizing table
 sizing: build/design/ekv_fit.json | venv
 	$(PYTHON) design/sizing.py $< design/devices.csv
@@ -78,6 +93,20 @@ system: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := startup bias_loop osc_supply output
+CROSSING_CORNERS := ss_cold_low_bcs ff_hot_low_wcs ff_cold_high ss_hot_low
+.PHONY: crossings
+
+crossings: all
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		echo "crossings: $$bench at $$corner"; \
+		signoff sim crossings/paceguard.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+			> build/crossings/$$bench.$$corner.log 2>&1 || echo "crossings: $$bench at $$corner exited $$?"; \
+		grep -E "^row |^$$bench $$corner" build/crossings/$$bench.$$corner.log || echo "crossings: no figure"; \
+	done; done
 
 clean:
 	rm -rf build spec

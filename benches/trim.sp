@@ -1,20 +1,25 @@
 * Oscillator trim range and step
 .include ../spice/pg_osc_core.spice
 
-.param code = 16
-.param bit0 = {code - 2*floor(code/2)}
-.param bit1 = {floor(code/2) - 2*floor(code/4)}
-.param bit2 = {floor(code/4) - 2*floor(code/8)}
-.param bit3 = {floor(code/8) - 2*floor(code/16)}
-.param bit4 = {floor(code/16)}
-
-* supply ramp and trim code through buffers
+* supply ramp
 vdd vdd 0 pwl(0 0 20u {vdd})
-vcode0 code0 0 {bit0*vdd}
-vcode1 code1 0 {bit1*vdd}
-vcode2 code2 0 {bit2*vdd}
-vcode3 code3 0 {bit3*vdd}
-vcode4 code4 0 {bit4*vdd}
+
+* trim code: levels that the control section sets, 100 ns edges, through buffers
+vcode0 level0 0 0
+vcode1 level1 0 0
+vcode2 level2 0 0
+vcode3 level3 0 0
+vcode4 level4 0 0
+rcode0 level0 code0 1k
+rcode1 level1 code1 1k
+rcode2 level2 code2 1k
+rcode3 level3 code3 1k
+rcode4 level4 code4 1k
+ccode0 code0 0 100p
+ccode1 code1 0 100p
+ccode2 code2 0 100p
+ccode3 code3 0 100p
+ccode4 code4 0 100p
 xdrive0 trim0 code0 vdd 0 sg13g2_buf_1
 xdrive1 trim1 code1 vdd 0 sg13g2_buf_1
 xdrive2 trim2 code2 vdd 0 sg13g2_buf_1
@@ -41,24 +46,65 @@ xclock_pin15 pin15 clk vdd 0 sg13g2_inv_1
 * wire load estimate, removed once drawn
 cwire_clk clk 0 20f
 
+* Step pacing for the solver, on nodes of their own that load nothing. A large step across a switching edge can
+* throw ngspice's undamped Newton iterates far enough to turn the whole solution into NaN, so each sentinel
+* drives a capacitor with a sine while an edge is near, and the truncation error of that capacitor keeps the
+* steps short. The first is on while the ramp is within 10 mV of the threshold and while the clock buffer's slow
+* node is below 80 % of the supply, the second for 5 us from the time held by vmark, which the control section
+* sets 1 us before each code change.
+bpace_clock pace_clock 0 v = max(min((v(xcore.ramp) - v(xcore.vth) + 0.01)*250, 1), max(min((0.8 - v(xcore.xramp.slow)/max(v(vdd), 0.1))*20, 1), 0)) * sin(6.2832e6*time)
+cpace_clock pace_clock 0 1p
+vmark mark 0 -1
+bpace_event pace_event 0 v = max(min(min((time - v(mark))*1e6, (v(mark) + 5e-6 - time)*1e6), 1), 0) * sin(6.2832e7*time)
+cpace_event pace_event 0 1p
+
 .control
-save v(clk)
+save v(clk) v(vdd)
 let periods = vector(32)
+let starts = vector(32)
 let code = 0
 
-* Run every code from power-up and time one period after the reference has settled. Each run
-* stops 2.3 of the previous code's periods after the settling time, since a step is under 3%.
-let tstop = 4m
+* Run the codes in one transient. Each code is timed from the first to the second clock edge after its change,
+* and the next code follows a quarter period after that second edge. The reference settles for 1 ms at code 0.
+let tstop = 1m + 32 * 4 * 1.5m
+stop when time > 0.99m
+tran 1u $&tstop
+let half = vecmax(v(vdd)) / 2
 while code < 32
-  alterparam code = $&code
-  reset
-  tran 1u $&tstop
-  meas tran start when v(clk)=0.5 rise=1 td=1m
-  meas tran stop when v(clk)=0.5 rise=2 td=1m
+  let bits = code
+  let k = 0
+  while k < 5
+    let level = (bits - 2 * floor(bits / 2)) * 2 * half
+    alter vcode$&k dc = $&level
+    let bits = floor(bits / 2)
+    let k = k + 1
+  end
+  let starts[code] = time[length(time) - 1]
+  let k = 0
+  while k < 2
+    delete all
+    stop when v(clk) < $&half
+    resume
+    delete all
+    stop when v(clk) > $&half
+    resume
+    let k = k + 1
+  end
+  let t_from = starts[code]
+  meas tran start when v(clk)=$&half rise=1 td=$&t_from
+  meas tran stop when v(clk)=$&half rise=2 td=$&t_from
   let periods[code] = stop - start
-  let period_us = periods[code]*1e6
+  let period_us = periods[code] * 1e6
   echo "period_code_$&code = $&period_us"
-  let tstop = 1m + 2.3*periods[code]
+  let t_mark = stop + 0.25 * periods[code] - 1u
+  let t_change = stop + 0.25 * periods[code]
+  delete all
+  stop when time > $&t_mark
+  resume
+  alter vmark dc = $&t_mark
+  delete all
+  stop when time > $&t_change
+  resume
   let code = code + 1
 end
 

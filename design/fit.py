@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fit threshold, slope factor, specific current and lambda of sg13_lv devices to the EKV sweeps."""
+"""Fit threshold, slope factor, specific current and lambda of the swept devices to the EKV interpolation."""
 
 import json
 import math

@@ -23,7 +23,7 @@ def read_devices(path):
 
 
 def table(devices, fits, corners=("typ", "slow_cold", "fast_hot")):
-    lines = [f"{'block':14} {'device':8} {'type':5} {'I nA':>6} {'W/L um':>11} "
+    lines = [f"{'block':14} {'device':8} {'type':6} {'I nA':>6} {'W/L um':>11} "
              + " ".join(f"{'IC ' + corner:>13}" for corner in corners) + f" {'gm/ID typ':>10} {'VGS typ':>8}  role"]
     for row in devices:
         ratio = row["w_um"] / row["l_um"]
@@ -35,7 +35,7 @@ def table(devices, fits, corners=("typ", "slow_cold", "fast_hot")):
         typ = fits[f"{row['type']}_typ"]
         gm_id = ekv.gm_over_id(coefficients[0], typ["n"], typ["ut"])
         vgs = ekv.vgs_for(coefficients[0], typ["vt"], typ["n"], typ["ut"])
-        lines.append(f"{row['block']:14} {row['device']:8} {row['type']:5} {row['current_na']:6.1f} "
+        lines.append(f"{row['block']:14} {row['device']:8} {row['type']:6} {row['current_na']:6.1f} "
                      f"{row['w_um']:5.2f}/{row['l_um']:<5.1f} " + " ".join(f"{ic:13.4f}" for ic in coefficients)
                      + f" {gm_id:10.1f} {vgs:8.3f}  {row['role']}")
     return lines

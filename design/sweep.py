@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Transfer and output sweeps of sg13_lv NMOS and PMOS at each corner, run in ngspice."""
+"""Transfer and output sweeps of sg13_lv NMOS and PMOS, and of the sg13_hv NMOS, at each corner, run in ngspice."""
 
 import os
 import subprocess
@@ -7,14 +7,14 @@ import sys
 from pathlib import Path
 
 CORNERS = {"typ": ("mos_tt", 37), "slow_cold": ("mos_ss", 0), "fast_hot": ("mos_ff", 70)}
-DEVICES = {"nmos": 1, "pmos": -1}
+DEVICES = {"nmos": ("sg13_lv_nmos", 1), "pmos": ("sg13_lv_pmos", -1), "hvnmos": ("sg13_hv_nmos", 1)}
 WIDTH, LENGTH = "5u", "5u"
 VDS_SATURATION = 0.6
 VGS_OUTPUT = 0.45
 
 
 def deck(device, section, temp, sweep, out):
-    sign = DEVICES[device]
+    model, sign = DEVICES[device]
     models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")
     if sweep == "transfer":
         fixed = f"vd d 0 {sign * VDS_SATURATION}\nvg g 0 0"
@@ -24,10 +24,11 @@ def deck(device, section, temp, sweep, out):
         fixed = f"vd d 0 0\nvg g 0 {sign * VGS_OUTPUT}"
         command = f"dc vd 0 {sign * 1.2} {sign * 0.01}"
         column = "v(d)"
-    return f"""* sg13_lv_{device} {sweep} sweep
+    return f"""* {model} {sweep} sweep
 .lib {models}/cornerMOSlv.lib {section}
+.lib {models}/cornerMOShv.lib {section}
 .temp {temp}
-xm d g 0 0 sg13_lv_{device} w={WIDTH} l={LENGTH} ng=1 m=1
+xm d g 0 0 {model} w={WIDTH} l={LENGTH} ng=1 m=1
 {fixed}
 .control
 set wr_singlescale

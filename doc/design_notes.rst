@@ -46,6 +46,12 @@ Brown-out flag too slow
 
 Brown-out level too close to the supply minimum
    The level was 1.03 V at slow_cold. A shorter comparing NMOS (L = 2 um) brings it to 0.99 V.
+   The ``brownout_level`` bench ramps the supply down and back up at about 0.3 V/ms and reports the higher of the
+   two trips of the brown-out flag, which differ by 4 to 18 mV. With 20 mismatch samples the level is 0.80 to
+   0.84 V at typ, 0.98 to 1.01 V at slow_cold and 0.65 to 0.69 V at fast_hot, against 1.03 V. Two sg13g2_dfrbpq_1
+   cells hold a 1 and a 0 through slow dips down to 0.125 V at typ, 0.15 V at fast_hot and the lowest dip tried
+   (0.1 V) at slow_cold, so READY falls well before any state is lost. No circuit change was needed (``signoff
+   sim ... brownout_level --samples 20`` at each corner, schematic, 2026-12-22).
 
 False loop-gain plateau
    A voltage source in series with the multiplier's gates showed a loop gain of 0.65 at high frequency. That was the
@@ -82,16 +88,73 @@ Second STIM edge around acceptance
 Oscillator
 ----------
 
-Period moves 3.4 % over the core supply at fast_hot (open)
-   ``osc_supply`` in the sign-off run of 2026-12-22 gives 0.28 % at typ but 3.36 % at fast_hot (period 307 us),
-   against 2 %. The cause is not analysed yet; the comparator delay is the first suspect, since its share of a
-   307 us period is the largest of the three corners. At slow_cold one of the three supply runs stops on the NaN
-   described under Whole circuit.
+Reset ended before the ramp was empty
+   ``osc_supply`` gave 0.28 % at typ but 3.36 % at fast_hot. Splitting one period of the core at fast_hot into its
+   parts showed that the comparator delay was not the cause. The reset pulse was timed by the comparator's own
+   recovery, and at fast_hot and 1.08 V it lasted 0.38 us, because cmp rose only to 0.2 V before the falling ramp
+   turned the comparator back. The ramp then started each period 8 to 17 mV above VSS at 1.08 V and 1 mV above it
+   at 1.32 V, which alone moved the period by 10 us. The timing capacitor of ``pg_ramp`` now has its bottom plate on
+   ``clock_b`` instead of VSS, so the falling ``clock_b`` kicks the slow node to 0 V and every reset lasts the whole
+   recharge of that node at the limited current (5 us at typ, 3 us at fast_hot). With the comparator change below,
+   ``osc_supply`` gives 0.33 % at fast_hot and 0.52 % at slow_cold on the schematic (``signoff sim ... osc_supply``
+   at each corner, 2026-12-22).
 
-Trim runs stop at slow_cold and fast_hot (open)
-   The trim bench starts every code from power-up. At typ all 32 runs finish (range -27.9 % to +26.1 %, largest
-   step 1.77 %, monotonic), but 6 of 32 runs at slow_cold and 10 of 32 at fast_hot stop on the same NaN, so those
-   corners give no trim figure.
+First-stage mirror in the triode region
+   The period's drift over temperature was 1.100 (0 C) and 0.900 (70 C) against 37 C at typ, where rhigh alone
+   gives 1.091 and 0.923. A DC sweep of the comparator showed the cause. The lv NMOS mirror of the first stage
+   carried 2.5 nA at a gate voltage of only 108 mV at 0 C, 75 mV at 37 C and 50 mV at 70 C, because the lv NMOS
+   threshold is low for its size. The mirror's output device then sat in the triode region, the first stage's gain
+   fell from 40 to 3 over the temperature range, and the trip point moved from 0.6 mV to 5 mV before the crossing.
+   The mirror and the second-stage driver are now sg13_hv NMOS (gate voltage 0.38 to 0.56 V at every corner), with
+   the input pair's body at VDD so that the tail stays 0.15 V above the first stage's output. The first stage's gain
+   is now 300 to 750 and the systematic offset 0.04 mV at every corner and temperature.
+
+Tail recovery coupled into the ramp
+   With the mirror fixed, the ramp still jumped by 1.5 mV (0 C) to 5.7 mV (70 C) at fast_hot in the first 2 us
+   after each reset. Discharging the ramp pulls the comparator's tail down through the input device's gate
+   capacitance, and the tail's recovery then pushes the same charge back into the ramp once the reset has let go.
+   The input pair was made 1 um by 4 um (4 um2) instead of 4 um by 2 um, and the mirror 2 um by 12 um, which keeps
+   the offset sigma near 2.5 mV by the kit's mismatch coefficients. The ``drift`` bench (``signoff sim ... drift``
+   at each corner, 2026-12-22, schematic) now gives 1.091 and 0.923 at typ, 1.090 and 0.923 at slow_cold, and 1.092
+   and 0.922 at fast_hot, within 0.1 % of rhigh's own drift.
+
+Trim runs stopped at slow_cold and fast_hot
+   The trim bench started every code from power-up, and 6 of 32 runs at slow_cold and 10 of 32 at fast_hot stopped
+   on the NaN described under Whole circuit. The bench now powers up once and changes the code between clock edges
+   within one transient. Two pacing sources, each a sine into 1 pF on a node of its own that loads nothing, keep the
+   steps short: one while the ramp is within 10 mV of the threshold or the slow node of ``pg_ramp`` is below 80 %
+   of VDD, one for 5 us around each code change. Breakpoints of a PWL source cannot do this, because the edges are
+   known only during the run. With these, ``trim`` runs at all three corners in 4.5 to 8.5 minutes, and
+   ``osc_supply`` and ``drift`` run at every corner. The same pacing in the whole-circuit decks only moves their
+   stops, because a deck with XSPICE parts runs with trtol cut to 1.
+
+First period after a code change
+   After a trim change the first period is up to 0.1 % off while the switched plates settle, so the trim benches
+   time the second period after each change.
+
+Comparator kicks the threshold node
+   When the comparator switches, the threshold node (a 29.7 MOhm string) moves by 4 to 6 mV for a few
+   microseconds (measured before the comparator's resizing, not since). The ``offset`` bench therefore sweeps its
+   input on top of the threshold through 10 kOhm, so that the kick is not read as offset.
+
+Drawn trim array lost its LSB
+   The first drawing of ``pg_trimcap`` passed DRC and LVS, but on the extracted core the code-16 period was 589 us,
+   codes 2 and 3 lay within 1.3 us of each other, and codes 7 and 15 fell below 6 and 14. Each plate left the array
+   on long Metal4 lines at 0.6 um pitch, and the TopMetal1 rows were 2 um apart, which put 33 to 87 fF between each
+   plate and VSS and up to 49 fF between plates, against a unit of 63 fF. An off bit's plate follows the ramp, so
+   its wiring loads the ramp, and a bit's weight fell to its units less its plate's wiring. The array now has one
+   Metal5 ramp sheet under every unit, rows 8.4 um apart, each plate leaving on TopMetal2 over the dummy ring to its
+   switch pair placed at that exit. The plates now carry 3 to 14 fF and no plate-to-plate coupling. The ramp's own
+   203 fF is a fixed load, so the base shrank from 36 to 29 units, and the extracted core gives 509.2 us at code
+   16, -28.95 % and +27.02 %, a 1.87 % step and a monotonic trim at typ, and -29.30 %, +27.24 % and 1.92 % at
+   slow_cold (``signoff sim`` of ``trim`` with the drawn cells, 2026-12-23).
+
+Extracted core too slow for the default solver
+   The extracted core has about 2,900 coupling capacitors, most of them between the segments of the interleaved
+   rhigh strings. ngspice's default sparse solver then factors a nearly dense matrix: 100 us of the core took 61 s,
+   against 2.4 s with the capacitors under 0.1 fF removed, and 27.6 s of a 31 s run was matrix factoring. KLU takes
+   1.1 s for the same run with every capacitor kept, so both configurations now add ``klu`` to their options. KLU
+   must stay out of any .noise analysis.
 
 Whole circuit
 -------------

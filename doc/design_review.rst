@@ -129,3 +129,67 @@ Second review
        edge can set it.
      - ``make logic-bench`` rejected-request case; the early request of the ``system`` bench ends after the interval
        flag sets
+
+Review of the first transistor cut
+----------------------------------
+
+The first transistor cut was read whole (leaf netlists, benches, logic and a clean-clone CI run) and the period was
+measured at 0, 37 and 70 C at each process. The table keeps its findings and what covers them now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The period drifted by 1.100 to 1.114 at 0 C and 0.891 to 0.912 at 70 C against 37 C, beyond rhigh's own
+       1.091 and 0.923, so a die trimmed at 37 C could leave the interval row at 70 C.
+     - Serious
+     - The comparator's first-stage mirror sat in the triode region (gain 3 at 70 C). It is now an sg13_hv NMOS
+       mirror, with the input pair's body at VDD and a 4 um2 input pair whose gate charge no longer reaches the ramp
+       after a reset. The period now drifts within 0.1 % of rhigh's own.
+     - ``drift`` bench at every corner (drift_cold at most 1.10, drift_hot at least 0.91)
+   * - F2
+     - The period moved 3.36 % from 1.08 to 1.32 V at fast_hot.
+     - Serious
+     - The reset ended before the ramp was empty. The timing capacitor of ``pg_ramp`` is now kicked by the clock, so
+       every reset lasts the whole recharge of its node.
+     - ``osc_supply`` at every corner, in both configurations (period_supply on the extracted core)
+   * - F3
+     - Trim, one osc_supply run and brownout stopped on an all-NaN solution at slow_cold and fast_hot.
+     - Serious
+     - One transient for the trim bench, and step pacing near each oscillator edge and each bench edge. The
+       brownout run at slow_cold still stops and stands in ``signoff/pending``.
+     - ``trim``, ``osc_supply``, ``drift`` at every corner; ``brownout`` pending at slow_cold
+   * - F4
+     - The logic ran as gates behind behavioural bridges, and its leakage was missing from the idle current.
+     - Serious
+     - Not fixed. The system bench on the transistor netlist stops during power-up, and the pacing that carries it
+       through costs about 27 ms a step. The transistor netlist's leakage at its operating point is stated.
+     - ``signoff/pending`` (logic_transistors_whole_circuit, logic_leakage)
+   * - F5
+     - READY's brown-out level could rise above the 1.08 V supply minimum with mismatch.
+     - Serious
+     - No change needed. With 20 samples the level is at most 1.013 V at slow_cold, far above the flip-flops'
+       retention.
+     - ``brownout_level`` bench at every corner, 20 samples (brownout_level, brownout_margin)
+   * - F6
+     - The request is a flip-flop clocked by STIM rather than the plan's NAND.
+     - Minor
+     - Accepted, because a rejected STIM's falling edge could set the NAND's request.
+     - ``make logic-bench`` rejected-request case
+   * - F7
+     - The comparator's offset budget of 3 mV sigma was not shown.
+     - Minor
+     - Sized for it (input pair 4 um2, hv mirror 24 um2).
+     - ``offset`` bench, 20 samples at typ (comparator_offset)
+   * - F8
+     - The drawn trim array's plate wiring loaded the ramp whenever a bit was off, so the trim lost its LSB and was
+       no longer monotonic on the extracted core.
+     - Serious
+     - Plate wiring redrawn short, with the switches beside the array.
+     - ``trim`` on the extracted core at every corner

@@ -44,16 +44,6 @@ C {devices/lab_pin.sym} 0 170 0 0 {name=l23 lab=degen,degen[87:1]}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l24 lab=degen[87:1],vss}
 T {88 segments of 158 kOhm at 37 C,
 13.9 MOhm: 5 nA} 40 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 200 0 0 {name=C1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 170 0 0 {name=l25 lab=nbias}
-C {devices/lab_pin.sym} 300 230 0 0 {name=l26 lab=vss}
-T {wire load estimate, removed once
-drawn} 340 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 -100 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 -130 0 0 {name=l27 lab=pbias}
-C {devices/lab_pin.sym} 300 -70 0 0 {name=l28 lab=vss}
-T {wire load estimate, removed once
-drawn} 340 -120 0 0 0.2 0.2 {}
 T {Threshold} 780 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MP3[1:0] l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l29 lab=vdd}
@@ -66,11 +56,6 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l33 lab=vth,vth[187:1]}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l34 lab=vth[187:1],vss}
 T {188 segments of the R1 unit, 29.7
 MOhm: 0.30 V at 10 nA} 860 -20 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 0 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1100 -30 0 0 {name=l35 lab=vth}
-C {devices/lab_pin.sym} 1100 30 0 0 {name=l36 lab=vss}
-T {wire load estimate, removed once
-drawn} 1140 -20 0 0 0.2 0.2 {}
 T {Ramp current} 1380 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=MP4[4:0] l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -230 0 1 {name=l37 lab=vdd,ramp_a[3:0]}

@@ -34,8 +34,10 @@ C {devices/lab_pin.sym} 320 90 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 320 60 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 60 0 0 {name=CT model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 30 0 1 {name=l17 lab=slow}
-C {devices/lab_pin.sym} 500 90 0 1 {name=l18 lab=vss}
-T {10 fF: slow rises at 3 nA, so the reset holds about 2 us after cmp falls} 540 50 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 500 90 0 1 {name=l18 lab=clock_b}
+T {10 fF to clock_b, not vss: the falling clock_b kicks slow to 0 V, so each reset lasts
+slow's whole recharge at 3 nA (about 5 us at typ), however briefly cmp was high.
+Returned to vss, a short reset at fast_hot left the ramp 17 mV up and moved the period 3.4 % over the supply} 540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -60 0 0 {name=MP2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -90 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 680 -60 0 1 {name=l20 lab=slow}

@@ -12,10 +12,95 @@ C {devices/ipin.sym} -400 -320 0 0 {name=p5 lab=trim1}
 C {devices/ipin.sym} -400 -300 0 0 {name=p6 lab=trim2}
 C {devices/ipin.sym} -400 -280 0 0 {name=p7 lab=trim3}
 C {devices/ipin.sym} -400 -260 0 0 {name=p8 lab=trim4}
-C {sg13g2_pr/cap_cmim.sym} 0 -600 0 0 {name=CB model=cap_cmim w=39.1u l=39.1u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -630 0 1 {name=l1 lab=ramp}
-C {devices/lab_pin.sym} 0 -570 0 1 {name=l2 lab=vss}
-T {2.30 pF: 0.72 of the code-16 ramp capacitance less the off-switch gates, comparator, wire and delay terms} 40 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -1100 0 0 {name=CB_0 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -1130 0 1 {name=lb0_top lab=vss}
+C {devices/lab_pin.sym} 0 -1070 0 1 {name=lb0_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 40 -1100 0 0 {name=CB_1 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 40 -1130 0 1 {name=lb1_top lab=vss}
+C {devices/lab_pin.sym} 40 -1070 0 1 {name=lb1_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 80 -1100 0 0 {name=CB_2 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 80 -1130 0 1 {name=lb2_top lab=vss}
+C {devices/lab_pin.sym} 80 -1070 0 1 {name=lb2_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 120 -1100 0 0 {name=CB_3 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -1130 0 1 {name=lb3_top lab=vss}
+C {devices/lab_pin.sym} 120 -1070 0 1 {name=lb3_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 160 -1100 0 0 {name=CB_4 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 160 -1130 0 1 {name=lb4_top lab=vss}
+C {devices/lab_pin.sym} 160 -1070 0 1 {name=lb4_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 200 -1100 0 0 {name=CB_5 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -1130 0 1 {name=lb5_top lab=vss}
+C {devices/lab_pin.sym} 200 -1070 0 1 {name=lb5_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 240 -1100 0 0 {name=CB_6 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 240 -1130 0 1 {name=lb6_top lab=vss}
+C {devices/lab_pin.sym} 240 -1070 0 1 {name=lb6_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 280 -1100 0 0 {name=CB_7 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -1130 0 1 {name=lb7_top lab=vss}
+C {devices/lab_pin.sym} 280 -1070 0 1 {name=lb7_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 320 -1100 0 0 {name=CB_8 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -1130 0 1 {name=lb8_top lab=vss}
+C {devices/lab_pin.sym} 320 -1070 0 1 {name=lb8_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 0 -1020 0 0 {name=CB_9 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -1050 0 1 {name=lb9_top lab=vss}
+C {devices/lab_pin.sym} 0 -990 0 1 {name=lb9_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 40 -1020 0 0 {name=CB_10 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 40 -1050 0 1 {name=lb10_top lab=vss}
+C {devices/lab_pin.sym} 40 -990 0 1 {name=lb10_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 80 -1020 0 0 {name=CB_11 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 80 -1050 0 1 {name=lb11_top lab=vss}
+C {devices/lab_pin.sym} 80 -990 0 1 {name=lb11_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 120 -1020 0 0 {name=CB_12 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -1050 0 1 {name=lb12_top lab=vss}
+C {devices/lab_pin.sym} 120 -990 0 1 {name=lb12_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 160 -1020 0 0 {name=CB_13 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 160 -1050 0 1 {name=lb13_top lab=vss}
+C {devices/lab_pin.sym} 160 -990 0 1 {name=lb13_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 200 -1020 0 0 {name=CB_14 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -1050 0 1 {name=lb14_top lab=vss}
+C {devices/lab_pin.sym} 200 -990 0 1 {name=lb14_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 240 -1020 0 0 {name=CB_15 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 240 -1050 0 1 {name=lb15_top lab=vss}
+C {devices/lab_pin.sym} 240 -990 0 1 {name=lb15_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 280 -1020 0 0 {name=CB_16 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -1050 0 1 {name=lb16_top lab=vss}
+C {devices/lab_pin.sym} 280 -990 0 1 {name=lb16_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 320 -1020 0 0 {name=CB_17 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -1050 0 1 {name=lb17_top lab=vss}
+C {devices/lab_pin.sym} 320 -990 0 1 {name=lb17_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 0 -940 0 0 {name=CB_18 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -970 0 1 {name=lb18_top lab=vss}
+C {devices/lab_pin.sym} 0 -910 0 1 {name=lb18_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 40 -940 0 0 {name=CB_19 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 40 -970 0 1 {name=lb19_top lab=vss}
+C {devices/lab_pin.sym} 40 -910 0 1 {name=lb19_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 80 -940 0 0 {name=CB_20 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 80 -970 0 1 {name=lb20_top lab=vss}
+C {devices/lab_pin.sym} 80 -910 0 1 {name=lb20_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 120 -940 0 0 {name=CB_21 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -970 0 1 {name=lb21_top lab=vss}
+C {devices/lab_pin.sym} 120 -910 0 1 {name=lb21_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 160 -940 0 0 {name=CB_22 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 160 -970 0 1 {name=lb22_top lab=vss}
+C {devices/lab_pin.sym} 160 -910 0 1 {name=lb22_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 200 -940 0 0 {name=CB_23 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -970 0 1 {name=lb23_top lab=vss}
+C {devices/lab_pin.sym} 200 -910 0 1 {name=lb23_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 240 -940 0 0 {name=CB_24 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 240 -970 0 1 {name=lb24_top lab=vss}
+C {devices/lab_pin.sym} 240 -910 0 1 {name=lb24_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 280 -940 0 0 {name=CB_25 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -970 0 1 {name=lb25_top lab=vss}
+C {devices/lab_pin.sym} 280 -910 0 1 {name=lb25_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 320 -940 0 0 {name=CB_26 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -970 0 1 {name=lb26_top lab=vss}
+C {devices/lab_pin.sym} 320 -910 0 1 {name=lb26_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 0 -860 0 0 {name=CB_27 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -890 0 1 {name=lb27_top lab=vss}
+C {devices/lab_pin.sym} 0 -830 0 1 {name=lb27_bottom lab=ramp}
+C {sg13g2_pr/cap_cmim.sym} 40 -860 0 0 {name=CB_28 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 40 -890 0 1 {name=lb28_top lab=vss}
+C {devices/lab_pin.sym} 40 -830 0 1 {name=lb28_bottom lab=ramp}
+T {1.83 pF in 29 trim units: the code-16 ramp capacitance less the off-switch gates, comparator, delay terms and the drawn array's own wiring, which puts 0.20 pF between ramp and vss in the extracted cell} 400 -1100 0 0 0.2 0.2 {}
+T {base units have their top plate on vss, so every unit of the array has its bottom plate on the ramp} 400 -1060 0 0 0.2 0.2 {}
 T {unit 63.2 fF less one MOFF0 gate gives 1.75% of the code-16 period; bottom plate (larger parasitic) on the ramp} 0 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=CU0_0 model=cap_cmim w=6.44u l=6.44u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -430 0 1 {name=l3 lab=plate0}

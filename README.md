@@ -64,6 +64,16 @@ corners that ran.
 | Electrode pulses with the stimulus supply up and the core supply at 0, or lost during a pulse | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Electrode leakage from the stimulus supply outside a pulse, both switches off | at most 10 | 8.4124 | nA | fast_hot | 0.00072227 | 8.4124 | met on the schematic |
 
+## Drawn core
+
+The oscillator core's leaf cells (pg_bias, pg_comparator, pg_trimcap and pg_ramp) are drawn by `layout/pg_osc_core.py`
+with the kit's PCells. The comparator pair and its mirror are interdigitated with dummies, the bias and threshold
+rhigh strings are interleaved with grounded dummy segments at the ends, and the base and trim MIM units share one
+array inside a dummy ring. The plot below is generated from the layout by `make layout-plot`
+(`scripts/plot_layout.py`).
+
+![Drawn oscillator core](doc/pg_osc_core.png)
+
 ## Pins
 
 | Pin | Direction | Domain | Function |
@@ -80,7 +90,7 @@ corners that ran.
 ## Getting started
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library
-(`ivlng`), xschem, Yosys with `read_slang`, Icarus Verilog 13 built with `libvvp`, and Python 3 with `venv`.
+(`ivlng`), xschem, KLayout, Yosys with `read_slang`, Icarus Verilog 13 built with `libvvp`, and Python 3 with `venv`.
 Sign-off uses `signoff`, the sign-off command installed on the design machines; it is a tool that the project needs
 and does not contain. Only a run whose last line reads `SIGNOFF PASS` is signed off. A run
 that ends `SIGNOFF OPEN` has every failure on the list in `signoff/pending`, which is what a first transistor cut
@@ -94,7 +104,10 @@ make system
 make test
 ```
 
-`make signoff` runs the full sign-off of `signoff/paceguard.toml` at every corner, which CI does through `.ci/run`.
+`make signoff` runs the full sign-off of `signoff/paceguard.toml` at every corner. CI runs `signoff run` on both
+configurations in `signoff/` through `.ci/run`: `paceguard.toml` for the whole macro, with the oscillator core's four
+leaf cells simulated from their extracted layouts, and `pg_osc_core.toml` for the drawn core alone (DRC, LVS and the
+period's supply sensitivity on the extracted netlist).
 While you work on one block, run one bench at one corner:
 
 ```
@@ -106,11 +119,13 @@ signoff sim signoff/paceguard.toml trim --corner typ
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells, one schematic a block, with the reason for each size beside the device |
+| `layout/` | The KLayout script that draws the oscillator core's four leaf cells (`make layout`) |
 | `spice/` | The oscillator core and the top level, in hand-written SPICE, and the template of the logic's gate view for the whole-circuit benches |
 | `rtl/` | The interval logic in SystemVerilog, synthesised to the kit's cells by `make logic` |
 | `benches/` | ngspice testbenches, one deck a bench; `benches/logic/` wraps the gate netlist for ngspice's d_cosim |
 | `design/` | Device sweeps, the EKV fit and the sizing table |
 | `scripts/` | Synthesis and the logic netlister |
 | `tests/` | pytest tests and the Icarus logic bench |
-| `signoff/` | The sign-off configuration, the locked limits and the list of open items |
-| `doc/` | Design notes and the design review |
+| `signoff/` | The two sign-off configurations, their locked limits and the list of open items |
+| `crossings/` | The configuration of `make crossings`: each block's shortest bench at the crossings of the ranges, outside CI |
+| `doc/` | Design notes, the design review, the crossings record and the plot of the drawn core |
