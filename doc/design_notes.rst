@@ -59,6 +59,17 @@ False loop-gain plateau
    through 1 F from an AC source, which leaves the operating point alone, and agrees within a few percent with a
    1e12 H break at every frequency.
 
+Brown-out level higher on the drawn cell (open)
+   In the sign-off run of 2026-12-23 on the extracted ``pg_bias``, the brown-out level at slow_cold was 1.031 to
+   1.065 V over 20 mismatch samples, 19 of them above 1.03 V, against at most 1.013 V on the schematic. typ and
+   fast_hot still meet the row. The cause in the drawn cell is not analysed yet, and the row stands in
+   ``signoff/pending``.
+
+Start-up fault lost with the drawing
+   The planted start-up fault ties the start-up capacitor to VDD in the schematic. Once ``pg_bias`` is drawn, every
+   bench simulates its extracted netlist, so the patch moves no row, and the fault must be planted in the layout
+   script instead. It is listed in ``signoff/pending``.
+
 Output stage
 ------------
 
@@ -160,6 +171,12 @@ Whole circuit
 -------------
 
 Simulator stops on a NaN in the device models (open)
+   With the core simulated from its extracted layout, the sign-off run of 2026-12-23 stopped this way in the system
+   bench at slow_cold (14.36 ms), the brownout bench at slow_cold (91 us), the trim bench at fast_hot (3.62 ms),
+   one of 20 samples of the offset and period_mismatch benches at typ, and the drawn core's osc_supply at fast_hot
+   (5.49 ms). The same decks on the schematic core had finished at those corners, so the stops move with any
+   change of netlist, as before. Each one is a 'tool:' row in ``signoff/pending`` that names the run.
+
    The whole circuit, and 6 of 20 runs of the oscillator core alone (osc_supply's deck at fast_hot, supplies from
    1.04 to 1.325 V), stop with "timestep too small" down to a step of 1e-18 s. ``show all`` after such a stop
    prints NaN for every device's currents, and the trouble node that ngspice names is always the first free node

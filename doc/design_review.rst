@@ -162,9 +162,10 @@ measured at 0, 37 and 70 C at each process. The table keeps its findings and wha
    * - F3
      - Trim, one osc_supply run and brownout stopped on an all-NaN solution at slow_cold and fast_hot.
      - Serious
-     - One transient for the trim bench, and step pacing near each oscillator edge and each bench edge. The
-       brownout run at slow_cold still stops and stands in ``signoff/pending``.
-     - ``trim``, ``osc_supply``, ``drift`` at every corner; ``brownout`` pending at slow_cold
+     - One transient for the trim bench, and step pacing near each oscillator edge and each bench edge. With the
+       extracted core, stops remain in system and brownout at slow_cold, trim at fast_hot and one sample each of
+       offset and period_mismatch, and stand in ``signoff/pending``.
+     - ``trim``, ``osc_supply``, ``drift``, ``system``, ``brownout`` at every corner
    * - F4
      - The logic ran as gates behind behavioural bridges, and its leakage was missing from the idle current.
      - Serious
@@ -174,8 +175,8 @@ measured at 0, 37 and 70 C at each process. The table keeps its findings and wha
    * - F5
      - READY's brown-out level could rise above the 1.08 V supply minimum with mismatch.
      - Serious
-     - No change needed. With 20 samples the level is at most 1.013 V at slow_cold, far above the flip-flops'
-       retention.
+     - None yet. With 20 samples the schematic's level is at most 1.013 V at slow_cold, but the extracted cell's
+       reaches 1.065 V there, so the row stands in ``signoff/pending``.
      - ``brownout_level`` bench at every corner, 20 samples (brownout_level, brownout_margin)
    * - F6
      - The request is a flip-flop clocked by STIM rather than the plan's NAND.

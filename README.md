@@ -22,15 +22,15 @@ capacitor, so one TEST measurement per die sets the trim code and the terminal c
 
 ## Results
 
-The table is spec/table.md of a whole `signoff run signoff/paceguard.toml`, run on 2026-12-22 at the three corners
-(typ, slow_cold, fast_hot) on the circuits and benches of commit b3c776c, which .ci/run also ran on a clean clone;
-both ended `SIGNOFF OPEN`, with every failure on signoff/pending. Every
-figure is from the schematic; none is yet from the extracted layout or from the model. The whole-circuit benches
-run the logic as its synthesised gate netlist in Icarus, not on transistors (design notes, Whole circuit,
-"Simulator stops on a NaN in the device models"), so the request rows are met with the logic as gates and the idle
-current has no logic leakage in it. A row reads "not measured" where any of its corners gave no figure: the trim
-and brownout runs at slow_cold (and trim at fast_hot) stop on that NaN; signoff/pending gives the figures of the
-corners that ran.
+The tables are spec/table.md of `signoff run signoff/paceguard.toml` and `signoff run signoff/pg_osc_core.toml`, run
+by `.ci/run` on a clean clone of commit daab496 on 2026-12-23 at the three corners (typ, slow_cold, fast_hot). In that
+run the oscillator core's four leaf cells are simulated from their extracted layouts, and the level shifter, the
+switches and the kit's cells from their schematics (signoff labels every such row "on the schematic"). The logic runs
+as its synthesised gate netlist in Icarus, not on transistors, so the idle current has no logic leakage in it. A row
+reads "not measured" where a corner gave no figure, mostly because ngspice stopped on an all-NaN solution there
+(design notes, Whole circuit). The drift rows were not run in it because their rows lacked a reason for the fixed
+1.2 V supply, which has since been added. `signoff/pending` names each unmet row with its best figure and the run
+behind it. The run ended SIGNOFF FAIL, because these rows were not yet on that list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -38,31 +38,46 @@ corners that ran.
 | Refractory interval after trim, stretch target (model) | at least 310, at most 360 |  | ms |  |  |  | not measured (stretch) |
 | Pulses after a request inside the interval, terminal count 8, whole circuit on transistors | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Pulses after a request past the interval, terminal count 8, whole circuit on transistors | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
-| Pulses after a request inside the interval, terminal count 8, every corner | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
-| Pulses after a request past the interval, terminal count 8, every corner | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
-| Oscillator period change from 1.08 V to 1.32 V core supply, as a share of the period at 1.2 V (extracted core) | at most 2 |  | % |  |  |  | not measured |
-| Reference current at 90% of its final value, from the start of a 100 us core supply ramp | at most 1000 | 102.3 | us | slow_cold | 38.024 | 102.3 | met on the schematic |
-| Largest magnitude of the self-biased reference's loop gain over frequency, at its operating point | at most 0.8 | 0.31472 |  | typ | 0.3007 | 0.31472 | met on the schematic |
+| Pulses after a request inside the interval, terminal count 8, every corner | at least 0, at most 0 |  |  |  |  |  | not measured |
+| Pulses after a request past the interval, terminal count 8, every corner | at least 1, at most 1 |  |  |  |  |  | not measured |
+| Oscillator period change from 1.08 V to 1.32 V core supply, as a share of the period at 1.2 V (extracted core) | at most 2 | 0.93111 | % | slow_cold | 0.66227 | 0.93111 | met on the schematic |
+| Reference current at 90% of its final value, from the start of a 100 us core supply ramp | at most 1000 | 494.45 | us | slow_cold | 165.17 | 494.45 | met on the schematic |
+| Largest magnitude of the self-biased reference's loop gain over frequency, at its operating point | at most 0.8 | 0.31476 |  | typ | 0.30119 | 0.31476 | met on the schematic |
 | Leading-edge electrode amplitude as a share of the stimulus supply, into the bench load | at least 95 | 97.86 | % | slow_cold | 97.86 | 98.617 | met on the schematic |
-| Core supply current with no request, averaged over whole oscillator periods of a transient | at most 100 | 36.048 | nA | typ | 36.048 | 36.048 | met on the schematic |
+| Core supply current with no request, averaged over whole oscillator periods of a transient | at most 100 | 40.809 | nA | typ | 40.809 | 40.809 | met on the schematic |
 | Largest difference between the model's oscillator period and the extracted core's, as a share of the core's | at most 2 |  | % |  |  |  | not measured |
 | Failed checks of the self-checking logic bench against its reference model | at least 0, at most 0 |  |  |  |  |  | not measured |
 | Output bits still unknown after reset in Icarus | at least 0, at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Violations left in the routed logic by the flow's router and DRC | at least 0, at most 0 |  |  |  |  |  | not measured |
+| Oscillator period at 0 C over the period at 37 C, code 16, 1.2 V, at the corner's process | at most 1.1 |  |  |  |  |  | not measured |
+| Oscillator period at 70 C over the period at 37 C, code 16, 1.2 V, at the corner's process | at least 0.91 |  |  |  |  |  | not measured |
 | Period at code 0 against code 16 | at most -25 |  | % |  |  |  | not measured |
 | Period at code 31 against code 16 | at least 25 |  | % |  |  |  | not measured |
 | Largest step between neighbouring codes, as a share of the code-16 period | at most 2 |  | % |  |  |  | not measured |
 | 1 when the period rises with every code step | at least 1, at most 1 |  |  |  |  |  | not measured |
-| Pulses before the first request, from power-up | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
-| Pulses after the first request, made once the interval has passed | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
-| Time with both the pass and the balance switch on, whole circuit | at most 0 | 0 | ns | typ | 0 | 0 | met on the schematic |
+| Pulses before the first request, from power-up | at least 0, at most 0 |  |  |  |  |  | not measured |
+| Pulses after the first request, made once the interval has passed | at least 1, at most 1 |  |  |  |  |  | not measured |
+| Time with both the pass and the balance switch on, whole circuit | at most 0 |  | ns |  |  |  | not measured |
 | Pulses caused by 2 us core supply dips while idle, during a pulse and during balance | at least 0, at most 0 |  |  |  |  |  | not measured |
 | Time with both switches on around the core supply dips | at most 0 |  | ns |  |  |  | not measured |
 | Logic resets seen after the core supply dips | at least 1 |  |  |  |  |  | not measured |
 | Electrode pulses with the stimulus supply up and the core supply at 0, or lost during a pulse | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Electrode leakage from the stimulus supply outside a pulse, both switches off | at most 10 | 8.4124 | nA | fast_hot | 0.00072227 | 8.4124 | met on the schematic |
+| Brown-out level: the higher of the core supply at which READY falls on a slow ramp down and the one at which the brown-out flag clears on the way up, with mismatch | at most 1.03 | 1.0647 | V | slow_cold sample 13 | 0.6736 | 1.0647 | missed on the schematic |
+| Brown-out level above the lowest supply dip through which two flip-flops keep a 1 and a 0, with mismatch | at least 0.05 | 0.4986 | V | fast_hot sample 10 | 0.4986 | 0.96467 | met on the schematic |
+| Comparator input offset at a 0.3 V common mode, standard deviation over mismatch samples | at most 3 |  | mV |  |  |  | not measured |
+| Oscillator period at code 16, standard deviation over mean of mismatch samples | at most 0.05 |  |  |  |  |  | not measured |
+| Period step from code 15 to 16, the largest bit change, as a share of the code-16 period, with mismatch | at most 2 | 1.8954 | % | typ sample 10 | 1.8155 | 1.8954 | met on the schematic |
+| Period at code 0 against code 16, with mismatch | at most -25 | -28.866 | % | typ sample 11 | -29.054 | -28.866 | met on the schematic |
+| Period at code 31 against code 16, with mismatch | at least 25 | 26.932 | % | typ sample 11 | 26.932 | 27.112 | met on the schematic |
+
+The drawn core alone:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Oscillator period change from 1.08 V to 1.32 V core supply, as a share of the period at 1.2 V, extracted core alone | at most 2 |  | % |  |  |  | not measured |
 
 ## Drawn core
 
