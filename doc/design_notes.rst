@@ -128,6 +128,8 @@ Tail recovery coupled into the ramp
    the offset sigma near 2.5 mV by the kit's mismatch coefficients. The ``drift`` bench (``signoff sim ... drift``
    at each corner, 2026-12-22, schematic) now gives 1.091 and 0.923 at typ, 1.090 and 0.923 at slow_cold, and 1.092
    and 0.922 at fast_hot, within 0.1 % of rhigh's own drift.
+   On the extracted core the sign-off run of 2026-12-23 (commit 8f62d0d) gives 1.0925 to 1.0945 and 0.9232 to
+   0.9254 over the three corners.
 
 Trim runs stopped at slow_cold and fast_hot
    The trim bench started every code from power-up, and 6 of 32 runs at slow_cold and 10 of 32 at fast_hot stopped

@@ -23,14 +23,13 @@ capacitor, so one TEST measurement per die sets the trim code and the terminal c
 ## Results
 
 The tables are spec/table.md of `signoff run signoff/paceguard.toml` and `signoff run signoff/pg_osc_core.toml`, run
-by `.ci/run` on a clean clone of commit daab496 on 2026-12-23 at the three corners (typ, slow_cold, fast_hot). In that
-run the oscillator core's four leaf cells are simulated from their extracted layouts, and the level shifter, the
-switches and the kit's cells from their schematics (signoff labels every such row "on the schematic"). The logic runs
-as its synthesised gate netlist in Icarus, not on transistors, so the idle current has no logic leakage in it. A row
-reads "not measured" where a corner gave no figure, mostly because ngspice stopped on an all-NaN solution there
-(design notes, Whole circuit). The drift rows were not run in it because their rows lacked a reason for the fixed
-1.2 V supply, which has since been added. `signoff/pending` names each unmet row with its best figure and the run
-behind it. The run ended SIGNOFF FAIL, because these rows were not yet on that list.
+by `.ci/run` on a clean clone of commit 8f62d0d on 2026-12-23 at the three corners (typ, slow_cold, fast_hot). Both
+ended `SIGNOFF OPEN`, with every failure on `signoff/pending`. The oscillator core's four leaf cells are simulated
+from their extracted layouts, and the level shifter, the switches and the kit's cells from their schematics (signoff
+labels every such row "on the schematic"). The logic runs as its synthesised gate netlist in Icarus, not on
+transistors, so the idle current has no logic leakage in it. A row reads "not measured" where a corner gave no
+figure, mostly because ngspice stopped on an all-NaN solution there (design notes, Whole circuit).
+`signoff/pending` names each unmet row with its best figure and the run behind it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -51,8 +50,8 @@ behind it. The run ended SIGNOFF FAIL, because these rows were not yet on that l
 | Worst setup slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Violations left in the routed logic by the flow's router and DRC | at least 0, at most 0 |  |  |  |  |  | not measured |
-| Oscillator period at 0 C over the period at 37 C, code 16, 1.2 V, at the corner's process | at most 1.1 |  |  |  |  |  | not measured |
-| Oscillator period at 70 C over the period at 37 C, code 16, 1.2 V, at the corner's process | at least 0.91 |  |  |  |  |  | not measured |
+| Oscillator period at 0 C over the period at 37 C, code 16, 1.2 V, at the corner's process | at most 1.1 | 1.0945 |  | slow_cold | 1.0925 | 1.0945 | met on the schematic |
+| Oscillator period at 70 C over the period at 37 C, code 16, 1.2 V, at the corner's process | at least 0.91 | 0.92318 |  | fast_hot | 0.92318 | 0.92536 | met on the schematic |
 | Period at code 0 against code 16 | at most -25 |  | % |  |  |  | not measured |
 | Period at code 31 against code 16 | at least 25 |  | % |  |  |  | not measured |
 | Largest step between neighbouring codes, as a share of the code-16 period | at most 2 |  | % |  |  |  | not measured |
