@@ -46,14 +46,11 @@ xclock_pin15 pin15 clk vdd 0 sg13g2_inv_1
 * wire load estimate, removed once drawn
 cwire_clk clk 0 20f
 
-* Step pacing for the solver, on nodes of their own that load nothing. A large step across a switching edge can
-* throw ngspice's undamped Newton iterates far enough to turn the whole solution into NaN, so each sentinel
-* drives a capacitor with a sine while an edge is near, and the truncation error of that capacitor keeps the
-* steps short. The first is on while the ramp is within 10 mV of the threshold and while the clock buffer's slow
-* node is below 80 % of the supply, the second for 5 us from the time held by vmark, which the control section
-* sets 1 us before each code change.
-bpace_clock pace_clock 0 v = max(min((v(xcore.ramp) - v(xcore.vth) + 0.01)*250, 1), max(min((0.8 - v(xcore.xramp.slow)/max(v(vdd), 0.1))*20, 1), 0)) * sin(6.2832e6*time)
-cpace_clock pace_clock 0 1p
+* step pacing at the clock edges
+.include pace_clock.inc
+
+* Pace the steps the same way for 5 us from the time held by vmark, which the control section sets 1 us before
+* each code change.
 vmark mark 0 -1
 bpace_event pace_event 0 v = max(min(min((time - v(mark))*1e6, (v(mark) + 5e-6 - time)*1e6), 1), 0) * sin(6.2832e7*time)
 cpace_event pace_event 0 1p

@@ -65,10 +65,16 @@ Brown-out level higher on the drawn cell (open)
    fast_hot still meet the row. The cause in the drawn cell is not analysed yet, and the row stands in
    ``signoff/pending``.
 
-Start-up fault lost with the drawing
-   The planted start-up fault ties the start-up capacitor to VDD in the schematic. Once ``pg_bias`` is drawn, every
-   bench simulates its extracted netlist, so the patch moves no row, and the fault must be planted in the layout
-   script instead. It is listed in ``signoff/pending``.
+Start-up fault lost with the drawing (open)
+   The planted start-up fault tied the start-up capacitor to VDD in the schematic only. Once ``pg_bias`` is drawn,
+   every bench simulates its extracted netlist, so the patch moved no row. The patch now changes the layout script
+   too, and the extracted netlist carries the slip, but the row still does not move: in a scratch copy the
+   ``startup`` bench at slow_cold gave 494.7 us with the slip against 494.5 us without it (sign-off run of
+   2026-12-23 on commit 8f62d0d). The drawn cell's wiring couples the 100 us supply ramp into the loop strongly
+   enough to start the reference without its start-up branch, and the larger wiring capacitance on pbias (195 fF)
+   slows its settling from 100 us on the schematic to 494 us. The start-up branch is still needed for slower
+   supply ramps, which no bench covers yet. The fault is listed in ``signoff/pending`` until a slip that this row
+   can show is chosen.
 
 Output stage
 ------------
@@ -112,7 +118,8 @@ Reset ended before the ramp was empty
 
 First-stage mirror in the triode region
    The period's drift over temperature was 1.100 (0 C) and 0.900 (70 C) against 37 C at typ, where rhigh alone
-   gives 1.091 and 0.923. A DC sweep of the comparator showed the cause. The lv NMOS mirror of the first stage
+   gives 1.091 and 0.923. A DC sweep of the schematic comparator on its own reference (a scratch deck at tt, 0, 37
+   and 70 C, 2026-12-22) showed the cause. The lv NMOS mirror of the first stage
    carried 2.5 nA at a gate voltage of only 108 mV at 0 C, 75 mV at 37 C and 50 mV at 70 C, because the lv NMOS
    threshold is low for its size. The mirror's output device then sat in the triode region, the first stage's gain
    fell from 40 to 3 over the temperature range, and the trip point moved from 0.6 mV to 5 mV before the crossing.
@@ -122,7 +129,7 @@ First-stage mirror in the triode region
 
 Tail recovery coupled into the ramp
    With the mirror fixed, the ramp still jumped by 1.5 mV (0 C) to 5.7 mV (70 C) at fast_hot in the first 2 us
-   after each reset. Discharging the ramp pulls the comparator's tail down through the input device's gate
+   after each reset (scratch transients of the schematic core, 2026-12-22). Discharging the ramp pulls the comparator's tail down through the input device's gate
    capacitance, and the tail's recovery then pushes the same charge back into the ramp once the reset has let go.
    The input pair was made 1 um by 4 um (4 um2) instead of 4 um by 2 um, and the mirror 2 um by 12 um, which keeps
    the offset sigma near 2.5 mV by the kit's mismatch coefficients. The ``drift`` bench (``signoff sim ... drift``
@@ -164,7 +171,8 @@ Drawn trim array lost its LSB
 
 Extracted core too slow for the default solver
    The extracted core has about 2,900 coupling capacitors, most of them between the segments of the interleaved
-   rhigh strings. ngspice's default sparse solver then factors a nearly dense matrix: 100 us of the core took 61 s,
+   rhigh strings. ngspice's default sparse solver then factors a nearly dense matrix. In scratch runs of the
+   extracted core at typ (2026-12-23), 100 us took 61 s,
    against 2.4 s with the capacitors under 0.1 fF removed, and 27.6 s of a 31 s run was matrix factoring. KLU takes
    1.1 s for the same run with every capacitor kept, so both configurations now add ``klu`` to their options. KLU
    must stay out of any .noise analysis.

@@ -151,10 +151,11 @@ measured at 0, 37 and 70 C at each process. The table keeps its findings and wha
      - Serious
      - The comparator's first-stage mirror sat in the triode region (gain 3 at 70 C). It is now an sg13_hv NMOS
        mirror, with the input pair's body at VDD and a 4 um2 input pair whose gate charge no longer reaches the ramp
-       after a reset. The period now drifts within 0.1 % of rhigh's own.
+       after a reset. The extracted core now drifts by 1.0925 to 1.0945 and 0.9232 to 0.9254 (sign-off run of
+       2026-12-23 on commit 8f62d0d), against rhigh's own 1.091 and 0.923.
      - ``drift`` bench at every corner (drift_cold at most 1.10, drift_hot at least 0.91)
    * - F2
-     - The period moved 3.36 % from 1.08 to 1.32 V at fast_hot.
+     - The period moved 3.36 % from 1.08 to 1.32 V at fast_hot (schematic, sign-off run of 2026-12-22).
      - Serious
      - The reset ended before the ramp was empty. The timing capacitor of ``pg_ramp`` is now kicked by the clock, so
        every reset lasts the whole recharge of its node.
@@ -175,8 +176,9 @@ measured at 0, 37 and 70 C at each process. The table keeps its findings and wha
    * - F5
      - READY's brown-out level could rise above the 1.08 V supply minimum with mismatch.
      - Serious
-     - None yet. With 20 samples the schematic's level is at most 1.013 V at slow_cold, but the extracted cell's
-       reaches 1.065 V there, so the row stands in ``signoff/pending``.
+     - None yet. With 20 samples the schematic's level is at most 1.013 V at slow_cold (``signoff sim``, 2026-12-22),
+       but the extracted cell's reaches 1.065 V there (sign-off run of 2026-12-23 on commit daab496), so the row
+       stands in ``signoff/pending``.
      - ``brownout_level`` bench at every corner, 20 samples (brownout_level, brownout_margin)
    * - F6
      - The request is a flip-flop clocked by STIM rather than the plan's NAND.
