@@ -23,7 +23,8 @@ capacitor, so one TEST measurement per die sets the trim code and the terminal c
 ## Results
 
 The tables are spec/table.md of `signoff run signoff/paceguard.toml` and `signoff run signoff/pg_osc_core.toml`, run
-by `.ci/run` on a clean clone of commit 8f62d0d on 2026-12-23 at the three corners (typ, slow_cold, fast_hot). Both
+by `.ci/run` on a clean clone of commit 8f62d0d on 2026-12-23 at the three corners (typ, slow_cold, fast_hot), and again
+unchanged on commit 88a34f0 (27 minutes with an empty HOME). Both
 ended `SIGNOFF OPEN`, with every failure on `signoff/pending`. The oscillator core's four leaf cells are simulated
 from their extracted layouts, and the level shifter, the switches and the kit's cells from their schematics (signoff
 labels every such row "on the schematic"). The logic runs as its synthesised gate netlist in Icarus, not on
