@@ -33,8 +33,13 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* for $<"; exit 1; }
 
-# logic on the kit's cells: the transistor netlist, and the gate netlist that the whole-circuit benches run
-logic: build/logic/pg_logic.spice build/logic/pg_logic_gates.spice
+# logic on the kit's cells: the transistor netlist, the same under the name pg_logic_cmos for the idle bench's
+# leakage copy, and the gate netlist that the whole-circuit benches run
+logic: build/logic/pg_logic.spice build/logic/pg_logic_cmos.spice build/logic/pg_logic_gates.spice
+
+build/logic/pg_logic_cmos.spice: build/logic/pg_logic.spice
+	sed -e 's/^\.subckt pg_logic /.subckt pg_logic_cmos /' \
+		-e '2a * Renamed pg_logic_cmos by the Makefile, so that it can sit beside the gate-level pg_logic.' $< > $@
 
 build/logic/pg_logic.json: rtl/pg_logic.sv scripts/synth.tcl
 	@mkdir -p $(@D)

@@ -33,6 +33,13 @@ meas tran iprobe_final avg i(vprobe) from=1100u to=1200u
 let outside = abs(i(vramp) / iramp_final - 1) gt 0.1
 let settle_us = vecmax(time * outside) * 1e6
 
+* A reference that never starts also settles, to zero: below 0.25 nA, a fifth of the smallest ramp current of
+* any corner and four decades above an unstarted loop's leakage, it has not settled within the run.
+if iramp_final < 0.25e-9
+  echo "the reference did not start"
+  let settle_us = 1200
+end
+
 * READY at the last sample below half the supply
 let low = v(ready) lt 0.5 * v(vdd)
 let ready_us = vecmax(time * low) * 1e6

@@ -59,13 +59,25 @@ False loop-gain plateau
    through 1 F from an AC source, which leaves the operating point alone, and agrees within a few percent with a
    1e12 H break at every frequency.
 
-Brown-out level higher on the drawn cell (open)
+Brown-out level higher on the drawn cell
    In the sign-off run of 2026-12-23 on the extracted ``pg_bias``, the brown-out level at slow_cold was 1.031 to
-   1.065 V over 20 mismatch samples, 19 of them above 1.03 V, against at most 1.013 V on the schematic. typ and
-   fast_hot still meet the row. The cause in the drawn cell is not analysed yet, and the row stands in
-   ``signoff/pending``.
+   1.065 V over 20 mismatch samples, 19 of them above 1.03 V, against at most 1.013 V on the schematic. A DC sweep
+   of the supply gave the same nodes on the schematic and the extracted cell to the millivolt, so the cause was
+   dynamic: on the 0.375 V/ms ramp of the ``brownout_level`` bench, the flag ``vdd_low`` rose over 500 us on the
+   drawn cell instead of 40 us, READY fell at 0.81 V instead of 0.97 V and the flag cleared on the way up at 1.045 V
+   instead of 0.99 V (``signoff sim`` at slow_cold, no mismatch). Two things slowed it. The flag's 0.46 nA pull-up
+   now drove about 85 fF of wiring, and the channel wiring put the swinging ``delay``, ``settled`` and ``ready``
+   next to the comparator's nodes (28 fF from delay and 44 fF from settled into ``vdd_low``, 62 fF from settled and
+   41 fF from ready into ``shifted``), so each step of the trip coupled back against it. The layout script now
+   routes ``shifted`` and ``vdd_low`` as quiet nets, on the first tracks of each channel with a supply track or an
+   empty track beside them and their spines between supply spines, which leaves at most 6 fF from any swinging
+   net; that alone moved the level only to 1.039 V. The comparator now runs at eight times the current: MP8 is
+   1.2/15 um for 3.7 nA and MN3 is 2.4/2 um, eight times as wide, so that its VGS and with it the level stay where
+   they were on the schematic (four times gave 1.020 V at slow_cold without mismatch, eight times 1.014 V). On the extracted cell the level at slow_cold is now 0.999 to 1.020 V over the 20
+   samples, 0.808 to 0.829 V at typ and 0.635 to 0.656 V at fast_hot (``signoff sim`` of ``brownout_level``,
+   2026-12-23), for 3.2 nA more supply current.
 
-Start-up fault lost with the drawing (open)
+Start-up fault lost with the drawing
    The planted start-up fault tied the start-up capacitor to VDD in the schematic only. Once ``pg_bias`` is drawn,
    every bench simulates its extracted netlist, so the patch moved no row. The patch now changes the layout script
    too, and the extracted netlist carries the slip, but the row still does not move: in a scratch copy the
@@ -73,8 +85,14 @@ Start-up fault lost with the drawing (open)
    2026-12-23 on commit 8f62d0d). The drawn cell's wiring couples the 100 us supply ramp into the loop strongly
    enough to start the reference without its start-up branch, and the larger wiring capacitance on pbias (195 fF)
    slows its settling from 100 us on the schematic to 494 us. The start-up branch is still needed for slower
-   supply ramps, which no bench covers yet. The fault is listed in ``signoff/pending`` until a slip that this row
-   can show is chosen.
+   supply ramps, which no bench covers yet. This fault stays in as a listed miss in ``signoff/pending``.
+
+   A second planted slip, ``startup_kick_drain``, puts the start-up PMOS's drain on pbias instead of nbias, in the
+   schematic and the layout script alike. While kick is low it then holds the PMOS mirror off, the loop never
+   starts and kick is never charged. On the schematic at slow_cold the ramp current ended at 0.00008 nA, yet the
+   bench reported a settling time of 238 us, because it judged settling against the final value, which was zero.
+   The ``startup`` bench now reports the whole run, 1200 us, as the settling time when the final ramp current is
+   below 0.25 nA, a fifth of the smallest ramp current of any corner (1.25 nA at slow_cold).
 
 Output stage
 ------------
@@ -180,12 +198,23 @@ Extracted core too slow for the default solver
 Whole circuit
 -------------
 
-Simulator stops on a NaN in the device models (open)
-   With the core simulated from its extracted layout, the sign-off run of 2026-12-23 stopped this way in the system
-   bench at slow_cold (14.36 ms), the brownout bench at slow_cold (91 us), the trim bench at fast_hot (3.62 ms),
-   one of 20 samples of the offset and period_mismatch benches at typ, and the drawn core's osc_supply at fast_hot
-   (5.49 ms). The same decks on the schematic core had finished at those corners, so the stops move with any
-   change of netlist, as before. Each one is a 'tool:' row in ``signoff/pending`` that names the run.
+Simulator stops on a NaN in the device models
+   With the core simulated from its extracted layout, the sign-off run of 2026-12-23 on commit daab496 stopped this
+   way in the system bench at slow_cold (14.36 ms), the brownout bench at slow_cold (91 us), the trim bench at
+   fast_hot (3.62 ms), one of 20 samples of the offset and period_mismatch benches at typ, and the drawn core's
+   osc_supply at fast_hot (5.49 ms). The same decks on the schematic core had finished at those corners, so the
+   stops move with any change of netlist, as before.
+
+   Because a stop depends on where the time steps fall, those benches (system, brownout, trim, drift, osc_supply,
+   offset, period_mismatch and trim_mismatch) now run through ``benches/rerun.py``, a sign-off command that writes
+   the deck behind the run's header and netlist, and after a stop runs it again with every transient's maximum step
+   capped at 0.9 and then 0.7 of its output step. It prints how many reruns it needed and the setting of the run
+   that gave the figures, and it fails when all three attempts stop or when the attempt that ran through printed an
+   error. Such a command must list the leaf cells of its deck in ``cell``, so that signoff hands over the drawn core
+   extracted: with a hand-written top level such as pg_osc_core as its cell, signoff 1.6c gives the drawn leaves as
+   schematics. In the local sign-off run of 2026-12-23 before commit, four runs needed one rerun each (system at
+   slow_cold, trim at typ, sample 16 of offset, sample 11 of period_mismatch) and every row gave a figure at every
+   corner.
 
    The whole circuit, and 6 of 20 runs of the oscillator core alone (osc_supply's deck at fast_hot, supplies from
    1.04 to 1.325 V), stop with "timestep too small" down to a step of 1e-18 s. ``show all`` after such a stop
@@ -209,7 +238,11 @@ Simulator stops on a NaN in the device models (open)
    The whole-circuit benches therefore run the logic as its synthesised gate netlist (build/logic/pg_logic.v with
    the kit's cell models) in Icarus through d_cosim, with inputs read at half of the logic's own supply and outputs
    that follow that supply behind 3 kOhm (spice/pg_logic_gates.spice.in). The transistor netlist is still built,
-   and a whole-circuit run on it is listed as open. The logic's leakage is not in the gate view.
+   and a whole-circuit run on it is listed as open. The gate view draws nothing from VDD, so the idle bench holds a
+   copy of the transistor netlist (renamed pg_logic_cmos by the Makefile) in reset on a core supply of its own and
+   adds its leakage to the core current: 20.35 nA at typ, for 64.50 nA in all against 44.15 nA for the analog part
+   (local sign-off run of 2026-12-23). It is the reset state's leakage, and the logic's switching current is left
+   out.
 
    Icarus runs once in a process: a second d_cosim instance or a second transient after ``reset`` finds the
    simulation already used and sees no ports. The system bench therefore measures the period and places its

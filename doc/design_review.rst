@@ -163,22 +163,28 @@ measured at 0, 37 and 70 C at each process. The table keeps its findings and wha
    * - F3
      - Trim, one osc_supply run and brownout stopped on an all-NaN solution at slow_cold and fast_hot.
      - Serious
-     - One transient for the trim bench, and step pacing near each oscillator edge and each bench edge. With the
-       extracted core, stops remain in system and brownout at slow_cold, trim at fast_hot and one sample each of
-       offset and period_mismatch, and stand in ``signoff/pending``.
-     - ``trim``, ``osc_supply``, ``drift``, ``system``, ``brownout`` at every corner
+     - One transient for the trim bench, and step pacing near each oscillator edge and each bench edge. The stops
+       that remained with the extracted core are rerun: the long benches run through ``benches/rerun.py``, which
+       repeats a stopped run with another maximum step and prints its reruns. Every row now has a figure at every
+       corner (local sign-off run of 2026-12-23, four runs with one rerun each).
+     - ``trim``, ``osc_supply``, ``drift``, ``system``, ``brownout``, ``offset``, ``period_mismatch`` and
+       ``trim_mismatch`` at every corner they name; ``tests/test_rerun.py``
    * - F4
      - The logic ran as gates behind behavioural bridges, and its leakage was missing from the idle current.
      - Serious
-     - Not fixed. The system bench on the transistor netlist stops during power-up, and the pacing that carries it
-       through costs about 27 ms a step. The transistor netlist's leakage at its operating point is stated.
-     - ``signoff/pending`` (logic_transistors_whole_circuit, logic_leakage)
+     - Partly fixed. The system bench on the transistor netlist stops during power-up, and the pacing that carries
+       it through costs about 27 ms a step, so the whole-circuit benches keep the gate view. The idle bench now adds
+       the leakage of a transistor-level copy of the logic held in reset (20.35 nA at typ).
+     - ``idle`` (idle_current); ``signoff/pending`` (logic_transistors_whole_circuit)
    * - F5
      - READY's brown-out level could rise above the 1.08 V supply minimum with mismatch.
      - Serious
-     - None yet. With 20 samples the schematic's level is at most 1.013 V at slow_cold (``signoff sim``, 2026-12-22),
-       but the extracted cell's reaches 1.065 V there (sign-off run of 2026-12-23 on commit daab496), so the row
-       stands in ``signoff/pending``.
+     - On the schematic the level was at most 1.013 V at slow_cold over 20 samples (``signoff sim``, 2026-12-22),
+       but the extracted cell's reached 1.065 V (sign-off run of 2026-12-23 on commit daab496). The drawn
+       comparator's nodes sat beside the swinging delay, settled and ready tracks, and its 0.46 nA pull-up drove
+       85 fF of wiring. They are now routed as quiet nets beside supply tracks, and the comparator runs at 3.7 nA
+       with MN3 widened to keep the level. The extracted cell now gives 0.999 to 1.020 V at slow_cold over 20
+       samples (``signoff sim``, 2026-12-23).
      - ``brownout_level`` bench at every corner, 20 samples (brownout_level, brownout_margin)
    * - F6
      - The request is a flip-flop clocked by STIM rather than the plan's NAND.
@@ -196,3 +202,21 @@ measured at 0, 37 and 70 C at each process. The table keeps its findings and wha
      - Serious
      - Plate wiring redrawn short, with the switches beside the array.
      - ``trim`` on the extracted core at every corner
+   * - F9
+     - The planted start-up slip (start-up capacitor on VDD) moved no row once ``pg_bias`` was drawn, because the
+       drawn cell starts from the 100 us supply ramp alone.
+     - Minor
+     - Kept in as a listed miss. A second slip, the start-up PMOS's drain on pbias instead of nbias, keeps the loop
+       off, and the ``startup`` bench now reports an unstarted reference (final ramp current under 0.25 nA) as not
+       settled within its 1200 us run.
+     - ``faults`` (startup_kick_drain, with reference_startup at every corner)
+   * - F10
+     - The period's spread with mismatch was not shown to stay within what the trim code and the terminal count
+       can take up.
+     - Minor
+     - Shown for the two extreme samples. In the local sign-off run of 2026-12-23 the code-16 period at typ spans
+       500.39 us (sample 20) to 524.86 us (sample 17) over 20 samples, sigma/mean 0.0144. Scaling the typ trim
+       curve of the same run (508.93 us at code 16) by each sample's period, the production trim picks code 17
+       (509.33 us) and TC 670 for sample 20, giving 341.25 ms, and code 14 (505.66 us) and TC 674 for sample 17,
+       giving 340.81 ms, both within 0.1 % of the 341 ms target.
+     - ``period_mismatch`` and ``trim`` at typ; the model bench will apply the trim to every sample

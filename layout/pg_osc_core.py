@@ -19,6 +19,7 @@ PIN_LAYERS = {"Metal2": (10, 2), "Metal3": (30, 2)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
+SUPPLIES = ["vdd", "vss"]
 TRACK_PITCH = 0.65
 TRACK_WIDTH = 0.3
 STUB_WIDTH = 0.2
@@ -45,6 +46,7 @@ class Drawing:
         self.pin_index = {key: self.layout.layer(*spec) for key, spec in PIN_LAYERS.items()}
         self.channels = []
         self.local = set()
+        self.quiet = set()
         self.right = 0.0
 
     def box(self, layer, x0, y0, x1, y1):
@@ -227,7 +229,10 @@ class Row:
 
 
 class Channel:
-    """Horizontal Metal2 tracks: one a net, except the nets marked local, which share tracks end to end."""
+    """Horizontal Metal2 tracks: one a net, except the nets marked local, which share tracks end to end.
+
+    The nets in drawing.quiet take the first tracks, each followed by a supply track or else an empty one.
+    """
 
     def __init__(self, drawing, pins, start, direction):
         self.drawing = drawing
@@ -240,7 +245,22 @@ class Channel:
             self.spans[net] = (min(low, x), max(high, x))
         ends = []
         self.index = {}
-        for net in sorted(self.spans, key=lambda name: (name in drawing.local, self.spans[name][0], name)):
+        order = sorted(self.spans, key=lambda name: (name in drawing.local, self.spans[name][0], name))
+        if drawing.quiet:
+            # quiet nets first, each with a supply track or an empty one between it and any other net
+            quiet = [net for net in order if net in drawing.quiet]
+            supplies = [net for net in order if net in SUPPLIES]
+            front = []
+            for index, net in enumerate(quiet):
+                front.append(net)
+                front.append(supplies[index] if index < len(supplies) else None)
+            front += supplies[len(quiet):]
+            order = front + [net for net in order if net not in front]
+
+        for net in order:
+            if net is None:
+                ends.append(float("inf"))
+                continue
             low, high = self.spans[net]
             if net in drawing.local:
                 free = [index for index, end in enumerate(ends) if end is not None and low > end + 1.0]
@@ -266,6 +286,13 @@ def wire(drawing, ports):
         for net in channel.spans:
             seen[net] = seen.get(net, 0) + 1
     spines = [net for net in sorted(seen) if seen[net] > 1 or net in ports]
+    if drawing.quiet:
+        # each quiet spine between two supply spines
+        quiet = [net for net in spines if net in drawing.quiet]
+        spines = [net for net in spines if net not in drawing.quiet and net not in SUPPLIES]
+        for supply, net in zip(SUPPLIES * len(quiet), quiet):
+            spines += [supply, net]
+        spines += [supply for supply in SUPPLIES if supply not in spines]
     shared_local = [net for net in spines if net in drawing.local]
     if shared_local:
         raise RuntimeError(f"{drawing.name}: nets marked local reach more than one channel: {shared_local}")
@@ -334,6 +361,7 @@ def rows(drawing, plan, ports):
     for well, items in plan:
         scratch = Drawing(drawing.name)
         scratch.local = drawing.local
+        scratch.quiet = drawing.quiet
         heights.append(build_row(scratch, 0.0, well, items))
 
     y = 0.0
@@ -454,9 +482,9 @@ def draw_bias():
     unit = ("pmos", 1.0, 10.0)
     size = {
         "MN1": ("nmos", 0.5, 10.0), "MN2": ("nmos", 0.5, 10.0),
-        "MP7": ("pmos", 0.15, 10.0), "MP8": ("pmos", 0.15, 15.0), "MP9": ("pmosHV", 4.0, 1.0),
+        "MP7": ("pmos", 0.15, 10.0), "MP8": ("pmos", 1.2, 15.0), "MP9": ("pmosHV", 4.0, 1.0),
         "MP11": ("pmos", 1.0, 4.0), "MP12": ("pmos", 2.0, 2.0), "MP13": ("pmos", 0.3, 0.13),
-        "MN3": ("nmosHV", 0.3, 2.0), "MN4": ("nmos", 0.15, 100.0), "MN5": ("nmos", 0.3, 0.13),
+        "MN3": ("nmosHV", 2.4, 2.0), "MN4": ("nmos", 0.15, 100.0), "MN5": ("nmos", 0.3, 0.13),
         "MN6": ("nmos", 0.15, 15.0), "MN7": ("nmosHV", 0.3, 10.0), "MN8": ("nmos", 0.15, 0.13),
     }
     degeneration, threshold = 88, 188
@@ -466,6 +494,9 @@ def draw_bias():
     beta_units = 8
 
     drawing = Drawing("pg_bias")
+    # the brown-out comparator's nodes carry under 1 nA: next to the supplies, away from the swinging delay,
+    # settled and ready, which on neighbouring tracks coupled 40 to 60 fF into them and lagged the level by 50 mV
+    drawing.quiet = {"shifted", "vdd_low"}
     r1 = ["degen"] + [f"degen[{index}]" for index in range(degeneration - 1, 0, -1)] + ["vss"]
     r2 = ["vth"] + [f"vth[{index}]" for index in range(threshold - 1, 0, -1)] + ["vss"]
     plan = resistor_rows(drawing, [r1, r2], 2, 2, *segment, 0.9)

@@ -94,21 +94,25 @@ T {0.18 pF, about ten times the gate of
 MP7, so kick stays low while VDD
 ramps} 460 680 0 0 0.2 0.2 {}
 T {READY} 780 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MP8 l=15u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MP8 l=15u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 470 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l56 lab=pbias}
 C {devices/lab_pin.sym} 820 530 0 1 {name=l57 lab=vdd_low}
 C {devices/lab_pin.sym} 820 500 0 1 {name=l58 lab=vdd}
-T {0.46 nA pull-up of the brown-out
-flag} 850 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 700 0 0 {name=MN3 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3.7 nA pull-up of the brown-out
+flag: at 0.46 nA the drawn flag's
+85 fF of wiring lagged the trip by
+50 mV on a 0.375 V/ms ramp} 850 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 700 0 0 {name=MN3 l=2u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 670 0 1 {name=l59 lab=vdd_low}
 C {devices/lab_pin.sym} 780 700 0 0 {name=l60 lab=shifted}
 C {devices/lab_pin.sym} 820 730 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 820 700 0 1 {name=l62 lab=vss}
 T {sets the brown-out level with MP9:
 clears vdd_low once shifted passes
-its VGS at 0.46 nA} 850 680 0 0 0.2 0.2 {}
+its VGS at 3.7 nA, eight times as
+wide as for 0.46 nA so the level
+stays where it was} 850 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 500 0 0 {name=MP9 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 470 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l64 lab=shifted}
