@@ -9,6 +9,7 @@ import sys
 # step at a fraction of its output step and changes nothing else.
 ATTEMPTS = [None, 0.9, 0.7]
 STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+REVERSAL = re.compile(r"time reversal .* in Icarus", re.IGNORECASE)
 STOP_TIME = re.compile(r"timestep too small; time = (\S+)", re.IGNORECASE)
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TRAN = re.compile(r"^(\s*tran\s+)(\S+)\s+(\S+)(.*)$", re.IGNORECASE)
@@ -98,6 +99,10 @@ def main():
             at = f" at {where.group(1).rstrip(',')} s" if where else ""
             print(f"rerun: attempt {number + 1} stopped on a NaN in the device models{at}", file=sys.stderr)
             continue
+        # d_cosim cannot take Icarus back in time when ngspice rejects a step, so the logic's state is unsure
+        if REVERSAL.search(log):
+            print(f"rerun: attempt {number + 1} stepped back in time across the Icarus logic", file=sys.stderr)
+            continue
         if result.returncode != 0:
             sys.stdout.write(log)
             raise SystemExit(f"rerun: ngspice exited with {result.returncode} on attempt {number + 1}")
@@ -108,7 +113,7 @@ def main():
         print(f"reruns = {number}")
         print(f"setting of the run that gave the figures: {setting}")
         return
-    raise SystemExit(f"rerun: all {len(ATTEMPTS)} attempts of {deck} stopped on a NaN in the device models")
+    raise SystemExit(f"rerun: all {len(ATTEMPTS)} attempts of {deck} stopped or stepped back across the logic")
 
 
 if __name__ == "__main__":

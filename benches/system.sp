@@ -33,7 +33,7 @@ cpin balance 0 1p
 cpad electrode 0 5p
 
 .control
-save v(xdut.clk) v(electrode) v(xdut.gate) v(xdut.bal_en) v(vdd) v(vstim) v(request)
+save v(xdut.clk) v(electrode) v(tissue) v(xdut.gate) v(xdut.bal_en) v(vdd) v(vstim) v(request)
 
 * Run past the fourth clock edge, then place the requests in periods measured in this run (the oscillator's own
 * clock, edges 2 to 4). 45 periods take 23 ms at the typical corner; 36 ms covers them at the slowest corner too.
@@ -65,6 +65,9 @@ while k < length(event_periods)
 end
 delete all
 resume
+
+* waveforms for the datasheet's pulse plot
+wrdata system_waveforms.txt v(electrode) v(tissue) v(xdut.gate) v(xdut.bal_en) v(request)
 
 * The late window ends 45 periods after the first edge; a run that does not reach it gives no late figure.
 let window_end = edge_one + 45 * period
