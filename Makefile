@@ -12,7 +12,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(CELLS))
 CONFIG := signoff/paceguard.toml
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all venv netlists logic logic-bench sizing test system signoff clean
+.PHONY: all venv netlists logic logic-bench logic-flow sizing test system signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists logic layout
@@ -88,6 +88,10 @@ build/logic/bench.log: rtl/pg_logic.sv tests/logic/pg_logic_tb.sv
 	vvp -n build/logic/bench.vvp | tee build/logic/bench.run
 	@grep -q '^failures = ' build/logic/bench.run || { echo "logic bench printed no result"; exit 1; }
 	mv build/logic/bench.run $@
+
+# the logic through the kit's stock OpenROAD flow, outside make test
+logic-flow:
+	python3 scripts/logic_flow.py
 
 test: all sizing logic-bench | venv
 	$(PYTHON) -m pytest -q tests
