@@ -29,11 +29,11 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # Routing
-# The platform's tracks are off the cells' 0.48 by 0.42 um grid, which slowed the router by a factor of three.
+# The platform's tracks miss the cells' grid of 0.48 by 0.42 um, so Metal1 to Metal5 get tracks on that grid.
 export MAKE_TRACKS = $(PG_FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(PG_FLOW_DIR)/fastroute.tcl
 
-# Fillers without decap cells, placed before detailed routing
+# Fillers only, because decap cells placed after routing can break spacing to the wires
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # Final timing at each corner, for the flow script
