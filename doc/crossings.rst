@@ -43,7 +43,7 @@ and is kept outside ``signoff/``, so CI does not run it.
 Results
 -------
 
-The figures below are from one ``make crossings`` run of 2026-12-23 on commit daab496, with the oscillator core's
+The figures below are from one ``make crossings`` run of 2026-12-23 on the tree of commit 075d816, with the oscillator core's
 leaf cells simulated from their extracted layouts and the output stage from its schematic. ``startup`` and
 ``bias_loop`` cover ``pg_bias``, ``osc_supply`` covers the comparator, trim array and ramp, and ``output`` covers the
 level shifter and the two switches.
@@ -59,10 +59,10 @@ level shifter and the two switches.
      - ss_hot_low
    * - reference_startup (us)
      - at most 1000
-     - 326.7
-     - 240.7
-     - 226.5
-     - 320.2
+     - 323.2
+     - 234.4
+     - 222.3
+     - 322.4
    * - reference_loop
      - at most 0.8
      - 0.325
@@ -71,16 +71,16 @@ level shifter and the two switches.
      - 0.316
    * - period_supply (%)
      - at most 2
-     - no figure
-     - 0.386
-     - 0.860
+     - 0.983
+     - 0.387
+     - 0.858
      - 0.715
    * - Period at 1.2 V, code 16 (us)
      -
-     - no figure
-     - 631.3
-     - 382.1
-     - 637.8
+     - 385.5
+     - 631.0
+     - 381.9
+     - 637.5
    * - electrode_amplitude (%)
      - at least 95
      - 97.86
@@ -100,7 +100,7 @@ level shifter and the two switches.
      - 2.01
      - 0.27
 
-Every figure that was measured meets its limit. The ``osc_supply`` run at ss_cold_low_bcs stopped 238 us into its
-first transient on the all-NaN solution described in the design notes (Whole circuit), so that crossing gives no
-period figure. It is listed in ``signoff/pending``. The same bench meets its row at slow_cold, which differs only in
-its resistor and capacitor corner.
+Every figure meets its limit. The ``osc_supply`` run at ss_cold_low_bcs stopped twice on the all-NaN solution
+described in the design notes (Whole circuit), and its third attempt, with the maximum step at 0.7 of the output
+step, gave the figure. In the previous run of 2026-12-23 on commit daab496, before the benches were rerun after a
+stop, that crossing gave no figure.
