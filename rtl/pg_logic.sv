@@ -12,6 +12,7 @@ module pg_logic (
 );
 
     localparam logic [1:0] IDLE = 2'b00, PULSE = 2'b01, GAP = 2'b11, BALANCE = 2'b10;
+    localparam logic [9:0] BALANCE_START = 10'd2;
     localparam logic [9:0] BALANCE_END = 10'd82;
     localparam logic [9:0] COUNT_LAST = 10'd1023;
 
@@ -80,11 +81,12 @@ module pg_logic (
                 go    <= 1'b1;
                 state <= IDLE;
             end else begin
+                // Every balance phase runs from count 2 to 82, so it lasts 80 periods after a pulse, after reset
+                // and when the count wraps while idle.
                 case (state)
                     PULSE:   state <= GAP;
-                    GAP:     state <= BALANCE;
                     BALANCE: if (count == BALANCE_END) state <= IDLE;
-                    default: if (count == COUNT_LAST) state <= BALANCE;
+                    default: if (count == BALANCE_START) state <= BALANCE;
                 endcase
             end
         end
