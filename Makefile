@@ -79,15 +79,21 @@ build/design/ekv_fit.json: design/sweep.py design/fit.py design/ekv.py | venv
 	$(PYTHON) design/sweep.py build/design
 	$(PYTHON) design/fit.py build/design $@
 
-# request cases of the logic in Icarus
-logic-bench: build/logic/bench.log
+# self-checking logic bench on the RTL and the gate netlist in Icarus, run by scripts/logic_bench.sh
+LOGIC_BENCH := tests/logic/pg_logic_tb.sv tests/logic/pg_logic_model.sv
 
-build/logic/bench.log: rtl/pg_logic.sv tests/logic/pg_logic_tb.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o build/logic/bench.vvp tests/logic/pg_logic_tb.sv rtl/pg_logic.sv
-	vvp -n build/logic/bench.vvp | tee build/logic/bench.run
-	@grep -q '^failures = ' build/logic/bench.run || { echo "logic bench printed no result"; exit 1; }
-	mv build/logic/bench.run $@
+logic-bench: build/logic/bench.vvp
+	scripts/logic_bench.sh
+
+# the gate netlist under its own module name, so that it can sit beside the RTL
+build/logic/bench_gates.v: build/logic/pg_logic.json
+	sed 's/^module pg_logic(/module pg_logic_gates(/' build/logic/pg_logic.v > $@
+	@grep -q '^module pg_logic_gates(' $@ || { echo "no module pg_logic in build/logic/pg_logic.v"; exit 1; }
+
+build/logic/bench.vvp: $(LOGIC_BENCH) rtl/pg_logic.sv build/logic/bench_gates.v
+	iverilog -g2012 -gno-specify -s pg_logic_tb -o $@ $(LOGIC_BENCH) rtl/pg_logic.sv build/logic/bench_gates.v \
+		$(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v > build/logic/bench_build.log 2>&1 \
+		|| { grep -v 'sorry: ifnone' build/logic/bench_build.log; exit 1; }
 
 test: all sizing logic-bench | venv
 	$(PYTHON) -m pytest -q tests
