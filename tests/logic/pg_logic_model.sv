@@ -96,6 +96,8 @@ module pg_logic_model (
     end
 
     // take a request on each STIM rising edge once the interval is over
+    // A STIM edge from acceptance until the balance phase starts is dropped, because the request and its hold latch
+    // are held cleared through the pulse and its gap. Only a terminal count of 1 lets the interval end before that.
     always @(posedge stim)
         if (released && !hold_off && interval_over && !requested) begin
             requested = 1'b1;
