@@ -120,6 +120,35 @@ Second STIM edge around acceptance
    the pulse and its gap, after the interval flag has fallen. ``make logic-bench`` places the second edge at every
    quarter period from a quarter to four periods after a request.
 
+Balance phases after reset and while idle too long
+   The sequencer ended every balance phase at count 82. That gives 80 periods only for the phase entered at count
+   2, after a pulse: the phase after a reset was entered at count 0 and lasted 82 periods, and the idle repeat was
+   entered at the wrap from 1023 and lasted 83. The sequencer now enters the balance phase from the gap and from
+   idle only at count 2, so every phase runs from count 2 to 82, the gap after a reset lasts until the third rising
+   edge after release, and the idle repeat starts 1024 periods after the start of the last phase. The
+   self-checking logic bench found it, and the gate netlist grew from 99 to 102 cells.
+
+What the logic bench cannot see
+   The bench runs the RTL and the gate netlist with zero delays, so the request flip-flop samples the interval flag
+   exactly at the STIM edge, and a hold latch made transparent while STIM is high changes nothing there. The
+   latch's role is a timing one, which the flow's STIM clock (below) times instead. Icarus 13's ``$isunknown``
+   returns 1 for known values, so the bench tests for unknown bits with a reduction XOR compared with X.
+
+STIM as a clock of the logic
+   STIM clocks the request flip-flop and closes the hold latch, so as plain data the flip-flop and the latch would
+   have no clock and their hold would never be checked. The flow's constraints give STIM a clock of its own,
+   asynchronous to the oscillator's, and time the latch-to-flip-flop path against a 1 us low phase of STIM. That
+   path sets the setup figure (999.6 ns at the slow corner, ``make logic-flow``). The oscillator clock is
+   constrained at 300 us, under the 317 us of an untrimmed fast die at 70 C, with its falling edge 2 us after the
+   rising one because the clock is high only during the ramp's reset (3 us at fast_hot).
+
+Density rules on the routed logic
+   The flow's KLayout deck puts one marker on each of its 15 global density rules over the 117 um logic block,
+   which holds far less metal, Activ and GatPoly than the chip-level bounds. Those rules are met on the finished
+   chip after fill, so ``logic_flow`` prints them as density_violations apart from route_violations, and the
+   block's density stands in ``signoff/pending``. Every other rule of the deck, the router and the antenna check
+   give 0.
+
 Oscillator
 ----------
 

@@ -29,8 +29,9 @@ First review
      - Serious
      - One request per STIM rising edge, registered interval flag, request and hold latch cleared at reset and at
        acceptance.
-     - ``make logic-bench`` cases for a wide request, a request held across a pulse, across reset and at a clock
-       edge; the late request of the ``system`` bench is 4.5 periods wide
+     - ``logic_bench`` (logic_checks): directed cases for a wide request, a request held across a pulse, across
+       reset and at a clock edge, and random sequences from 12 fixed seeds; the late request of the ``system`` bench
+       is 4.5 periods wide
    * - R3
      - Fixed request times in the whole-circuit bench fail at the slow or the fast corner.
      - Serious
@@ -63,17 +64,18 @@ First review
      - The oscillator on the BALANCE pin in test mode could toggle the balance switch.
      - Minor
      - ``pg_balance`` is driven from BAL_EN ahead of the TEST mux.
-     - ``make logic-bench`` test-mode case; the ``system`` run with TEST high is not built yet
+     - ``logic_bench`` test-mode cases and random TEST toggles; ``test_mode`` bench on the whole circuit at every
+       corner (test_clock, test_balance_steady, test_no_pulse)
    * - R9
      - A terminal count of 0 makes the block always ready.
      - Minor
      - TC = 0 is read as 1023.
-     - ``make logic-bench`` terminal count 0 cases
+     - ``logic_bench`` terminal count 0, 1, 2 and 1023 cases
    * - R10
      - A reset during a pulse skips the balance phase.
      - Minor
      - The sequencer's reset state is the gap before balance.
-     - ``brownout`` bench (dip during a pulse)
+     - ``brownout`` bench (dip during a pulse); ``logic_bench`` reset during a pulse, then a full 80-period balance
    * - R11
      - A 5-bit binary array cannot reach ±25% with every local step under 2%.
      - Minor
@@ -83,7 +85,7 @@ First review
      - 64 balance periods are too few time constants at fast_hot.
      - Minor
      - 80 periods.
-     - ``output`` bench (balance_ms), ``make logic-bench``
+     - ``output`` bench (balance_ms); ``logic_bench`` (80 periods after a pulse, after a reset and while idle)
    * - R13
      - The logic's leakage and the crowbar current of a slow clock edge were missing from the idle budget.
      - Minor
@@ -108,13 +110,15 @@ Second review
      - Serious
      - The request and the hold latch are held cleared from acceptance through the pulse and its gap, after the
        interval flag has fallen.
-     - ``make logic-bench``: a second edge at every quarter period from a quarter to four periods after a request
+     - ``logic_bench``: a second edge at every quarter period from a quarter to four periods after a request, and
+       random STIM edges near clock edges
    * - S2
      - Pass-switch leakage charges the coupling capacitor during a long inhibit, so the next pulse is weak.
      - Serious
      - The balance phase repeats each time the period counter wraps while idle (every 1024 periods), and the
        electrode leakage outside a pulse has a project limit of 10 nA.
-     - ``output`` bench (leak_na); the repeat is in the logic, and a whole-circuit run of it is not built yet
+     - ``output`` bench (leak_na); ``logic_bench`` (a repeat every 1024 idle periods, 80 periods long); a
+       whole-circuit run of it is listed in ``signoff/pending``
    * - S3
      - The period-change and model-agreement rows could pass on the schematic although they are stated on the
        extracted core.
@@ -127,7 +131,7 @@ Second review
      - Serious
      - The request is a flip-flop clocked by the rising edge of STIM with the held flag as its data, so no falling
        edge can set it.
-     - ``make logic-bench`` rejected-request case; the early request of the ``system`` bench ends after the interval
+     - ``logic_bench`` rejected-request case; the early request of the ``system`` bench ends after the interval
        flag sets
 
 Review of the first transistor cut
@@ -190,7 +194,7 @@ measured at 0, 37 and 70 C at each process. The table keeps its findings and wha
      - The request is a flip-flop clocked by STIM rather than the plan's NAND.
      - Minor
      - Accepted, because a rejected STIM's falling edge could set the NAND's request.
-     - ``make logic-bench`` rejected-request case
+     - ``logic_bench`` rejected-request case
    * - F7
      - The comparator's offset budget of 3 mV sigma was not shown.
      - Minor
@@ -220,3 +224,16 @@ measured at 0, 37 and 70 C at each process. The table keeps its findings and wha
        (509.33 us) and TC 670 for sample 20, giving 341.25 ms, and code 14 (505.66 us) and TC 674 for sample 17,
        giving 340.81 ms, both within 0.1 % of the 341 ms target.
      - ``period_mismatch`` and ``trim`` at typ; the model bench will apply the trim to every sample
+   * - F11
+     - Every balance phase ended at count 82, so the phase after a reset lasted 82 periods and the idle repeat 83.
+     - Minor
+     - The sequencer enters the balance phase only at count 2, from the gap and from idle.
+     - ``logic_bench`` (logic_checks), with a planted fault that keeps the request through acceptance
+       (logic_request_kept)
+   * - F12
+     - STIM clocks the request flip-flop and closes the hold latch, so as data alone their timing was unchecked,
+       and an untrimmed fast die at 70 C runs at about 317 us, under the 399 us of a trimmed one.
+     - Minor
+     - STIM has a clock of its own in the flow's constraints, asynchronous to the oscillator's, and the oscillator
+       clock is constrained at 300 us with its falling edge 2 us after the rising one.
+     - ``logic_flow`` (logic_setup, logic_hold, logic_route)
