@@ -1,0 +1,359 @@
+"""Model bench: block figures, trim and interval"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import period  # noqa: E402
+import trim  # noqa: E402
+from rerun import kit_cells  # noqa: E402
+
+TEST_TEMP = 37.0
+TEST_VDD = 1.2
+KIT_CELLS = ["sg13g2_buf_1", "sg13g2_inv_1"]
+STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# A stop on an all-NaN solution depends on where the time steps fall, so a rerun caps the transient's maximum
+# step and changes nothing else.
+ATTEMPTS = [None, 0.9e-6, 0.7e-6]
+SETTLE = 8e-6
+
+CIRCUIT = """\
+* trim code, DC levels through the kit's buffers
+{trim_sources}
+{trim_drivers}
+xcore vdd 0 trim0 trim1 trim2 trim3 trim4 clk ready pg_osc_core
+
+* clock pins of the period counter and sequencer
+{clock_pins}
+cwire_clk clk 0 20f
+
+* Hold the ramp through 1 Ohm for the DC, AC and forced-ramp runs, and let it go by raising the resistor to
+* 1e15 Ohm, which leaves 0.3 fA against the nanoamp ramp current.
+rforce xcore.ramp force 1
+vforce force 0 dc 0 ac 1 pwl(0 0 1 0)
+
+* Keep the steps short from the moment the comparator output starts to rise until the reset has ended, on a node
+* of its own that loads nothing, because a long step across these edges can turn the solution into NaN.
+bpace pace 0 v = max(min((v(xcore.cmp)/max(v(vdd), 0.1) - 0.08)*50, 1), max(min((0.8 - v(xcore.xramp.slow)/max(v(vdd), 0.1))*20, 1), 0)) * sin(6.2832e6*time)
+cpace pace 0 1p
+"""
+
+CONTROL = """\
+.control
+option temp = {temp}
+alter vdd dc = {vdd}
+{code_levels_test}
+
+* threshold with the ramp at VSS
+op
+let vth_start = v(xcore.vth)
+let top = vth_start - 3m
+let step = vth_start / 40
+let low = vth_start - 20m
+let high = vth_start + 10m
+let middle = vth_start / 2
+let near_low = vth_start * 0.05
+let near_high = vth_start - 15m
+set top = $&top
+set step = $&step
+set low = $&low
+set high = $&high
+set middle = $&middle
+set near_low = $&near_low
+set near_high = $&near_high
+set vth_start = $&vth_start
+
+* ramp current and threshold over the swing
+dc vforce 0 $top $step
+wrdata {folder}/{view}_current.txt i(vforce) v(xcore.vth)
+let current_top = i(vforce)[length(i(vforce)) - 1]
+set current_top = $&current_top
+
+* comparator trip, 1 mV steps through the threshold
+dc vforce $low $high 1m
+wrdata {folder}/{view}_offset.txt v(xcore.ramp) v(xcore.vth) v(xcore.cmp)
+
+* ramp capacitance at mid-swing, of the code in use or of code 0 and each bit alone
+alter vforce dc = $middle
+{capacitance_runs}
+
+* the code in use near both ends of the swing
+alter vforce dc = $near_low
+ac lin 1 10 10
+let capacitance = -imag(i(vforce)) / (2 * pi * 10)
+echo "capacitance_low = $&capacitance"
+alter vforce dc = $near_high
+ac lin 1 10 10
+let capacitance = -imag(i(vforce)) / (2 * pi * 10)
+echo "capacitance_high = $&capacitance"
+set capacitance_high = $&capacitance
+
+* Force the ramp at its own slope from 15 mV below the threshold up to the clock edge, then let it go, so the
+* reset and everything after it are the free core. The operating point starts where the last AC run ended.
+let slope = $current_top / $capacitance_high
+let approach = $near_high
+let finish = approach + slope
+echo "slope = $&slope"
+echo "approach = $&approach"
+alter @vforce[pwl] = [ 0 $&approach 1 $&finish ]
+let half = {vdd} / 2
+set half = $&half
+save v(clk) v(xcore.ramp) v(xcore.xramp.reset)
+stop when v(clk) > $half
+tran 1u {tstop}{max_step}
+alter rforce = 1e15
+delete all
+stop when v(xcore.xramp.reset) < $half
+resume
+meas tran clock_first when v(clk)=$half rise=1
+meas tran release when v(xcore.xramp.reset)=$half fall=1
+let settle = release + {settle}
+set settle = $&settle
+delete all
+stop when time > $settle
+resume
+meas tran ramp_settled find v(xcore.ramp) at=$settle
+echo "clock_first = $&clock_first"
+echo "release = $&release"
+echo "ramp_settled = $&ramp_settled"
+{tester_period}
+rusage time
+.endc
+.end
+"""
+
+TESTER_PERIOD = """\
+* one whole period of the free core, as the tester times it on the BALANCE pin
+delete all
+stop when v(clk) > $half
+resume
+meas tran clock_second when v(clk)=$half rise=2
+echo "clock_second = $&clock_second"
+"""
+
+
+def code_levels(code, vdd):
+    period.check_code(code)
+    return "\n".join(f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(period.BITS))
+
+
+def capacitance_runs(code, vdd, bits):
+    runs = []
+    names = [("code0", 0)] + [(f"bit{bit}", 1 << bit) for bit in range(period.BITS)] if bits else [("code", code)]
+    for name, value in names:
+        runs += [code_levels(value, vdd),
+                 "ac lin 1 10 10",
+                 "let capacitance = -imag(i(vforce)) / (2 * pi * 10)",
+                 f'echo "capacitance_{name} = $&capacitance"']
+    runs.append(code_levels(code, vdd))
+    return "\n".join(runs)
+
+
+def deck(view, temp, vdd, code, tester, folder, max_step):
+    trim_sources = "\n".join(f"vtrim{bit} level{bit} 0 dc 0" for bit in range(period.BITS))
+    trim_drivers = "\n".join(f"xdrive{bit} trim{bit} level{bit} vdd 0 sg13g2_buf_1" for bit in range(period.BITS))
+    clock_pins = "\n".join(f"xclock_pin{pin} pin{pin} clk vdd 0 sg13g2_inv_1" for pin in range(1, 16))
+    head = [f"* PaceGuard model block figures, {view} view",
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            f".include {os.path.join(folder, 'stdcells.spice')}",
+            f".include {os.path.join(HERE, '..', 'spice', 'pg_osc_core.spice')}",
+            "",
+            "vdd vdd 0 dc 1.2",
+            CIRCUIT.format(trim_sources=trim_sources, trim_drivers=trim_drivers, clock_pins=clock_pins)]
+    control = CONTROL.format(
+        temp=temp, vdd=vdd, code_levels_test=code_levels(code, vdd), folder=folder, view=view,
+        capacitance_runs=capacitance_runs(code, vdd, not tester), tstop="3m",
+        max_step="" if max_step is None else f" 0 {max_step:.3g}",
+        settle=f"{SETTLE * 1e6:g}u", tester_period=TESTER_PERIOD if tester else "")
+    return "\n".join(head) + "\n" + control
+
+
+def read_rows(path, count):
+    """Rows of a wrdata file as the sweep value followed by each vector's value"""
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2 * count:
+                raise SystemExit(f"model: {path} has a row of {len(words)} columns, not {2 * count}")
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise SystemExit(f"model: {path} has a row that does not parse: {line.strip()}") from None
+            rows.append((values[0],) + tuple(values[2 * column + 1] for column in range(count)))
+    if len(rows) < 2:
+        raise SystemExit(f"model: {path} holds {len(rows)} rows")
+    return rows
+
+
+def number(figures, name):
+    if name not in figures:
+        raise SystemExit(f"model: the deck printed no {name}")
+    try:
+        value = float(figures[name])
+    except ValueError:
+        raise SystemExit(f"model: {name} = {figures[name]} does not parse") from None
+    if not math.isfinite(value):
+        raise SystemExit(f"model: {name} = {figures[name]} is not finite")
+    return value
+
+
+def ramp_current(rows):
+    """Ramp current and threshold over the swing: the current is the mean weighted by the time spent at each
+    level, and the threshold is read at the top of the sweep, next to the trip"""
+    levels = [row[0] for row in rows]
+    currents = [row[1] for row in rows]
+    if min(currents) <= 0 or any(b <= a for a, b in zip(levels, levels[1:])):
+        raise SystemExit("model: the ramp current sweep is not a rising sweep of positive currents")
+    inverse = sum((b - a) * (1 / ia + 1 / ib) / 2
+                  for a, b, ia, ib in zip(levels, levels[1:], currents, currents[1:]))
+    return (levels[-1] - levels[0]) / inverse, rows[-1][2], currents[0]
+
+
+def comparator_offset(rows, vdd):
+    """Ramp minus threshold where the comparator output crosses half the supply on the way up"""
+    # Drop the points where ngspice kept an unconverged solution, which show the forced ramp away from its source.
+    rows = [row for row in rows if abs(row[1] - row[0]) < 1e-4]
+    for previous, row in zip(rows, rows[1:]):
+        if previous[3] < vdd / 2 <= row[3]:
+            before = previous[1] - previous[2]
+            after = row[1] - row[2]
+            share = (vdd / 2 - previous[3]) / (row[3] - previous[3])
+            return before + share * (after - before)
+    raise SystemExit("model: the comparator output never crossed half the supply in the offset sweep")
+
+
+def blocks(figures, folder, view, vdd, code):
+    """Block figures of one view, and the transient's own timing"""
+    current, threshold, current_bottom = ramp_current(read_rows(os.path.join(folder, f"{view}_current.txt"), 2))
+    offset = comparator_offset(read_rows(os.path.join(folder, f"{view}_offset.txt"), 3), vdd)
+
+    if "capacitance_code" in figures:
+        trimcap = None
+        middle = number(figures, "capacitance_code")
+    else:
+        code0 = number(figures, "capacitance_code0")
+        steps = tuple(number(figures, f"capacitance_bit{bit}") - code0 for bit in range(period.BITS))
+        trimcap = period.Trimcap(code0=code0, steps=steps)
+        middle = trimcap.capacitance(code)
+    low = number(figures, "capacitance_low")
+    high = number(figures, "capacitance_high")
+
+    # Simpson's rule over the swing, as a correction to the mid-swing capacitance that every code shares
+    swing = (low + high - 2 * middle) / 6
+
+    slope = number(figures, "slope")
+    approach = number(figures, "approach")
+    clock_first = number(figures, "clock_first")
+    release = number(figures, "release")
+    crossing = (threshold + offset - approach) / slope
+
+    # The ramp dips as the reset switch lets go, and then rises by about 0.5 mV while the clock buffer's slow node
+    # finishes charging through its 4 fF to the ramp, so its start is the level that its free slope extrapolates
+    # back to at the release from 8 us later.
+    start = number(figures, "ramp_settled") - current_bottom / low * SETTLE
+
+    figures_out = period.Blocks(capacitance=middle, swing=swing,
+                                threshold=threshold, offset=offset, start=start, current=current,
+                                comparator=clock_first - crossing, reset=release - clock_first)
+    return figures_out, trimcap
+
+
+def run_view(view, temp, vdd, code, tester, folder):
+    """Run one view's deck, with reruns after a stop, and return its printed figures and files"""
+    for number, max_step in enumerate(ATTEMPTS):
+        setting = "as written" if max_step is None else f"maximum step {max_step * 1e6:g} us"
+        path = os.path.join(folder, f"{view}_attempt{number + 1}.sp")
+        with open(path, "w") as handle:
+            handle.write(deck(view, temp, vdd, code, tester, folder, max_step))
+        print(f"model: {view} view, {temp:g} C, {vdd:g} V, code {code}, attempt {number + 1} ({setting})",
+              file=sys.stderr, flush=True)
+        started = time.process_time()
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        with open(path[:-3] + ".log", "w") as handle:
+            handle.write(log)
+        if STOPPED.search(log):
+            print(f"model: {view} attempt {number + 1} stopped on a NaN in the device models", file=sys.stderr)
+            continue
+        if result.returncode != 0:
+            raise SystemExit(f"model: ngspice exited with {result.returncode} on the {view} view, see {path[:-3]}.log")
+        errors = [line.strip() for line in log.splitlines()
+                  if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "failed!" in line]
+        if errors:
+            raise SystemExit(f"model: the {view} view printed ngspice errors: {errors[:3]}")
+        figures = {}
+        for line in log.splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                figures[match.group(1)] = match.group(2)
+        print(f"{view}_reruns = {number}")
+        return figures, setting
+    raise SystemExit(f"model: all {len(ATTEMPTS)} attempts of the {view} view stopped on a NaN")
+
+
+def print_blocks(view, figures):
+    print(f"{view}_threshold_v = {figures.threshold:.6g}")
+    print(f"{view}_offset_mv = {figures.offset * 1e3:.4g}")
+    print(f"{view}_current_na = {figures.current * 1e9:.6g}")
+    print(f"{view}_capacitance_pf = {figures.capacitance * 1e12:.6g}")
+    print(f"{view}_start_mv = {figures.start * 1e3:.4g}")
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    corner_vdd = float(os.environ["SIGNOFF_VDD"])
+    started = time.process_time()
+    with open(os.path.join(folder, "stdcells.spice"), "w") as handle:
+        handle.write(kit_cells(KIT_CELLS))
+
+    # the die as the tester sees it, code 16 at 37 C and 1.2 V
+    figures, _ = run_view("test", TEST_TEMP, TEST_VDD, trim.MIDDLE, True, folder)
+    test_blocks, _ = blocks(figures, folder, "test", TEST_VDD, trim.MIDDLE)
+    test_period = number(figures, "clock_second") - number(figures, "clock_first")
+    print_blocks("test", test_blocks)
+    print(f"test_period_us = {test_period * 1e6:.6g}")
+    print(f"test_model_period_us = {period.period(test_blocks) * 1e6:.6g}")
+
+    # production trim, once per die
+    code, tc = trim.trim(test_period)
+    print(f"target_ms = {trim.TARGET_INTERVAL * 1e3:.5g}")
+
+    # the same die at the corner's temperature and supply
+    figures, _ = run_view("corner", corner_temp, corner_vdd, code, False, folder)
+    corner_blocks, trimcap = blocks(figures, folder, "corner", corner_vdd, code)
+    print_blocks("corner", corner_blocks)
+    for bit, step in enumerate(trimcap.steps):
+        print(f"corner_bit{bit}_ff = {step * 1e15:.5g}")
+
+    period_s = period.period(corner_blocks)
+    print(f"code = {code}")
+    print(f"tc = {tc}")
+    print(f"period_us = {period_s * 1e6:.6g}")
+    print(f"ramp_us = {period.ramp_time(corner_blocks) * 1e6:.6g}")
+    print(f"comparator_us = {corner_blocks.comparator * 1e6:.5g}")
+    print(f"reset_us = {corner_blocks.reset * 1e6:.5g}")
+    print(f"interval_ms = {period.interval(period_s, tc) * 1e3:.6g}")
+    print(f"spacing_ms = {period.spacing(period_s, tc) * 1e3:.6g}")
+    print(f"model: {time.process_time() - started + children_time():.1f} s of CPU", file=sys.stderr)
+
+
+def children_time():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,168 @@
+# Period model and production trim
+
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import bench  # noqa: E402
+import period  # noqa: E402
+import trim  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# period formula, worked by hand
+
+def hand_blocks(**changes):
+    values = dict(capacitance=3.2e-12, swing=0.1e-12, threshold=0.3, offset=0.002, start=0.0005, current=2e-9,
+                  comparator=19e-6, reset=10e-6)
+    values.update(changes)
+    return period.Blocks(**values)
+
+
+def test_period_of_a_hand_worked_case():
+    # 3.3 pF * (0.3 + 0.002 - 0.0005) V / 2 nA = 497.475 us, plus 19 us and 10 us
+    blocks = hand_blocks()
+    assert period.ramp_time(blocks) == pytest.approx(497.475e-6, abs=1e-9)
+    assert period.period(blocks) == pytest.approx(526.475e-6, abs=1e-9)
+
+
+def test_offset_adds_and_start_subtracts():
+    # with the offset's sign or the start's swapped the ramp would be 491.45 us or 498.125 us
+    assert period.ramp_time(hand_blocks(offset=0.0)) == pytest.approx(3.3e-12 * 0.2995 / 2e-9, rel=1e-12)
+    assert period.ramp_time(hand_blocks(start=0.0)) == pytest.approx(3.3e-12 * 0.302 / 2e-9, rel=1e-12)
+
+
+def test_current_divides_and_delays_add_once():
+    assert period.ramp_time(hand_blocks(current=4e-9)) == pytest.approx(248.7375e-6, abs=1e-9)
+    assert period.period(hand_blocks(comparator=0.0, reset=0.0)) == pytest.approx(497.475e-6, abs=1e-9)
+
+
+def test_capacitance_of_each_code():
+    trimcap = period.Trimcap(code0=2.26e-12, steps=(60e-15, 120e-15, 240e-15, 480e-15, 960e-15))
+    assert trimcap.capacitance(0) == pytest.approx(2.26e-12, abs=1e-18)
+    assert trimcap.capacitance(5) == pytest.approx(2.56e-12, abs=1e-18)
+    assert trimcap.capacitance(16) == pytest.approx(3.22e-12, abs=1e-18)
+    assert trimcap.capacitance(31) == pytest.approx(4.12e-12, abs=1e-18)
+    for code in (-1, 32, 1.5, "16"):
+        with pytest.raises(ValueError):
+            trimcap.capacitance(code)
+
+
+def test_terminal_count_zero_is_1023():
+    assert period.effective_count(0) == 1023
+    assert period.effective_count(1023) == 1023
+    assert period.effective_count(670) == 670
+    with pytest.raises(ValueError):
+        period.effective_count(1024)
+
+
+def test_interval_and_spacing():
+    assert period.LATENCY == 4
+    assert period.interval(500e-6, 670) == pytest.approx(0.335, abs=1e-12)
+    assert period.spacing(500e-6, 670) == pytest.approx(0.337, abs=1e-12)
+    assert period.interval(500e-6, 0) == pytest.approx(0.5115, abs=1e-12)
+
+
+# production trim, worked by hand against the typical table
+
+def test_target_leaves_equal_margins():
+    # sqrt(0.300 * 0.390 / (1.0944 * 0.9232)) = 0.34030 s
+    target = trim.target_interval()
+    assert target == pytest.approx(0.34030, abs=1e-5)
+    assert 0.390 / (target * 1.0944) == pytest.approx(target * 0.9232 / 0.300, rel=1e-12)
+    with pytest.raises(trim.TrimError):
+        trim.target_interval(cold=0.9, hot=1.1)
+
+
+@pytest.mark.parametrize("test_us, code, count", [
+    (508.93, 16, 669),   # the typical die: 340.296 / 0.50893 = 668.6
+    (515.0, 15, 673),    # slow of nominal: 505.35 us at code 15, 340.296 / 0.50535 = 673.4
+    (505.0, 17, 662),    # fast of nominal: 514.02 us at code 17, 340.296 / 0.51402 = 662.0
+    (720.0, 0, 665),     # bottom of the range: 511.43 us at code 0, 665.4
+    (380.0, 31, 705),    # top of the range: 482.73 us at code 31, 704.9
+])
+def test_trim_picks_code_and_count(test_us, code, count):
+    print(f"TEST period {test_us} us: expecting code {code}, count {count}")
+    assert trim.trim(test_us * 1e-6) == (code, count)
+
+
+def test_trim_picks_nearest_in_both_orders():
+    # 505.35 us at code 15 and 515.0 us at code 16 against 510 us: code 15 is 4.65 us off, code 16 5.0 us
+    assert trim.pick_code(515.0e-6) == 15
+    # 505.0 us at code 16 and 514.02 us at code 17: code 17 is 4.02 us off, code 16 5.0 us
+    assert trim.pick_code(505.0e-6) == 17
+
+
+def test_a_period_out_of_reach_fails():
+    # 250 us gives 317.6 us at code 31, which needs 1071 counts
+    with pytest.raises(trim.TrimError, match="cannot reach"):
+        trim.trim(250e-6)
+    # 10 ms gives 7.1 ms at code 0 and 48 counts, which end inside the balance phase
+    with pytest.raises(trim.TrimError, match="balance"):
+        trim.trim(10e-3)
+
+
+@pytest.mark.parametrize("value", [None, "", "5o8.9e-6", float("nan"), float("inf"), -508.93e-6, 0.0, True, []])
+def test_a_missing_or_garbled_measurement_fails(value):
+    with pytest.raises(trim.TrimError):
+        trim.trim(value)
+
+
+# bench measurements
+
+def test_ramp_current_is_the_time_weighted_mean():
+    # 1 nA from 0 to 0.1 V and 3 nA from 0.1 to 0.2 V in steps small enough to be flat: 2 / (1/1 + 1/3) = 1.5 nA
+    levels = [index * 0.001 for index in range(201)]
+    rows = [(level, 1e-9 if level < 0.1 else 3e-9, 0.29) for level in levels]
+    current, threshold, bottom = bench.ramp_current(rows)
+    assert current == pytest.approx(1.5e-9, rel=0.01)
+    assert threshold == 0.29
+    assert bottom == 1e-9
+
+
+def test_offset_from_a_known_trip():
+    rows = bench.read_rows(os.path.join(CASES, "model_offset_sweep.txt"), 3)
+    # the output crosses 0.6 V a quarter of the way from 0.2 to 1.8 V, between -1 and +3 mV of input
+    assert bench.comparator_offset(rows, 1.2) == pytest.approx(0.0, abs=1e-9)
+    rows_late = [(ramp + 0.002, ramp + 0.002, vth, cmp) for _, ramp, vth, cmp in rows]
+    assert bench.comparator_offset(rows_late, 1.2) == pytest.approx(0.002, abs=1e-9)
+
+
+def test_an_unconverged_point_is_dropped():
+    rows = bench.read_rows(os.path.join(CASES, "model_offset_sweep.txt"), 3)
+    broken = rows[:3] + [(rows[3][0], 0.0, 0.3, 0.0)] + rows[3:]
+    assert bench.comparator_offset(broken, 1.2) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_no_trip_fails():
+    rows = [(0.29, 0.29, 0.3, 0.01), (0.30, 0.30, 0.3, 0.02)]
+    with pytest.raises(SystemExit):
+        bench.comparator_offset(rows, 1.2)
+
+
+def test_a_garbled_sweep_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" 0.1 2e-9 0.1 0.29\n 0.2 2e-9 0.2\n")
+    with pytest.raises(SystemExit):
+        bench.read_rows(str(path), 2)
+    path.write_text(" 0.1 2e-9 0.1 0.29\n 0.2 nope 0.2 0.29\n")
+    with pytest.raises(SystemExit):
+        bench.read_rows(str(path), 2)
+    path.write_text("")
+    with pytest.raises(SystemExit):
+        bench.read_rows(str(path), 2)
+
+
+def test_a_missing_or_unparsed_figure_fails():
+    with pytest.raises(SystemExit):
+        bench.number({}, "release")
+    with pytest.raises(SystemExit):
+        bench.number({"release": "1.2.3"}, "release")
+    with pytest.raises(SystemExit):
+        bench.number({"release": "nan"}, "release")
+    assert bench.number({"release": "5.4709E-05"}, "release") == pytest.approx(5.4709e-5)
+    assert math.isfinite(bench.number({"release": "1e-3"}, "release"))
