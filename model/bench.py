@@ -44,6 +44,10 @@ vforce force 0 dc 0 ac 1 pwl(0 0 1 0)
 * of its own that loads nothing, because a long step across these edges can turn the solution into NaN.
 bpace pace 0 v = max(min((v(xcore.cmp)/max(v(vdd), 0.1) - 0.08)*50, 1), max(min((0.8 - v(xcore.xramp.slow)/max(v(vdd), 0.1))*20, 1), 0)) * sin(6.2832e6*time)
 cpace pace 0 1p
+
+* tie for the comparator's offset, open except in its own sweep
+rbalance xcore.xcomparator.stage1 balance 1e15
+vbalance balance xcore.xcomparator.mirror dc 0
 """
 
 CONTROL = """\
@@ -57,7 +61,7 @@ op
 let vth_start = v(xcore.vth)
 let top = vth_start - 3m
 let step = vth_start / 40
-let low = vth_start - 20m
+let low = vth_start - 10m
 let high = vth_start + 10m
 let middle = vth_start / 2
 let near_low = vth_start * 0.05
@@ -77,9 +81,13 @@ wrdata {folder}/{view}_current.txt i(vforce) v(xcore.vth)
 let current_top = i(vforce)[length(i(vforce)) - 1]
 set current_top = $&current_top
 
-* comparator trip, 1 mV steps through the threshold
-dc vforce $low $high 1m
-wrdata {folder}/{view}_offset.txt v(xcore.ramp) v(xcore.vth) v(xcore.cmp)
+* Comparator offset: with the first stage's output tied to its mirror node through 1 Ohm, the current between
+* them is the input pair's imbalance, which crosses zero smoothly at the offset. A sweep through the free trip
+* point leaves unconverged points that cost seconds each.
+alter rbalance = 1
+dc vforce $low $high 2m
+wrdata {folder}/{view}_offset.txt v(xcore.ramp) v(xcore.vth) i(vbalance)
+alter rbalance = 1e15
 
 * ramp capacitance at mid-swing, of the code in use or of code 0 and each bit alone
 alter vforce dc = $middle
@@ -221,23 +229,21 @@ def ramp_current(rows):
     return (levels[-1] - levels[0]) / inverse, rows[-1][2], currents[0]
 
 
-def comparator_offset(rows, vdd):
-    """Ramp minus threshold where the comparator output crosses half the supply on the way up"""
-    # Drop the points where ngspice kept an unconverged solution, which show the forced ramp away from its source.
-    rows = [row for row in rows if abs(row[1] - row[0]) < 1e-4]
+def comparator_offset(rows):
+    """Ramp minus threshold where the first stage's imbalance current crosses zero"""
     for previous, row in zip(rows, rows[1:]):
-        if previous[3] < vdd / 2 <= row[3]:
+        if (previous[3] > 0) != (row[3] > 0):
             before = previous[1] - previous[2]
             after = row[1] - row[2]
-            share = (vdd / 2 - previous[3]) / (row[3] - previous[3])
+            share = previous[3] / (previous[3] - row[3])
             return before + share * (after - before)
-    raise SystemExit("model: the comparator output never crossed half the supply in the offset sweep")
+    raise SystemExit("model: the comparator's imbalance current never crossed zero in the offset sweep")
 
 
-def blocks(figures, folder, view, vdd, code):
+def blocks(figures, folder, view, code):
     """Block figures of one view, and the transient's own timing"""
     current, threshold, current_bottom = ramp_current(read_rows(os.path.join(folder, f"{view}_current.txt"), 2))
-    offset = comparator_offset(read_rows(os.path.join(folder, f"{view}_offset.txt"), 3), vdd)
+    offset = comparator_offset(read_rows(os.path.join(folder, f"{view}_offset.txt"), 3))
 
     if "capacitance_code" in figures:
         trimcap = None
@@ -321,7 +327,7 @@ def main():
 
     # the die as the tester sees it, code 16 at 37 C and 1.2 V
     figures, _ = run_view("test", TEST_TEMP, TEST_VDD, trim.MIDDLE, True, folder)
-    test_blocks, _ = blocks(figures, folder, "test", TEST_VDD, trim.MIDDLE)
+    test_blocks, _ = blocks(figures, folder, "test", trim.MIDDLE)
     test_period = number(figures, "clock_second") - number(figures, "clock_first")
     print_blocks("test", test_blocks)
     print(f"test_period_us = {test_period * 1e6:.6g}")
@@ -333,7 +339,7 @@ def main():
 
     # the same die at the corner's temperature and supply
     figures, _ = run_view("corner", corner_temp, corner_vdd, code, False, folder)
-    corner_blocks, trimcap = blocks(figures, folder, "corner", corner_vdd, code)
+    corner_blocks, trimcap = blocks(figures, folder, "corner", code)
     print_blocks("corner", corner_blocks)
     for bit, step in enumerate(trimcap.steps):
         print(f"corner_bit{bit}_ff = {step * 1e15:.5g}")

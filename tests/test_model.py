@@ -124,24 +124,24 @@ def test_ramp_current_is_the_time_weighted_mean():
     assert bottom == 1e-9
 
 
-def test_offset_from_a_known_trip():
+def test_offset_from_a_known_balance():
     rows = bench.read_rows(os.path.join(CASES, "model_offset_sweep.txt"), 3)
-    # the output crosses 0.6 V a quarter of the way from 0.2 to 1.8 V, between -1 and +3 mV of input
-    assert bench.comparator_offset(rows, 1.2) == pytest.approx(0.0, abs=1e-9)
-    rows_late = [(ramp + 0.002, ramp + 0.002, vth, cmp) for _, ramp, vth, cmp in rows]
-    assert bench.comparator_offset(rows_late, 1.2) == pytest.approx(0.002, abs=1e-9)
+    # the imbalance falls from +10 pA at -1 mV to -30 pA at +3 mV, so it crosses zero a quarter of the way, at 0 mV
+    assert bench.comparator_offset(rows) == pytest.approx(0.0, abs=1e-9)
+    late = [(sweep, ramp + 0.002, vth, current) for sweep, ramp, vth, current in rows]
+    assert bench.comparator_offset(late) == pytest.approx(0.002, abs=1e-9)
 
 
-def test_an_unconverged_point_is_dropped():
-    rows = bench.read_rows(os.path.join(CASES, "model_offset_sweep.txt"), 3)
-    broken = rows[:3] + [(rows[3][0], 0.0, 0.3, 0.0)] + rows[3:]
-    assert bench.comparator_offset(broken, 1.2) == pytest.approx(0.0, abs=1e-9)
+def test_offset_with_the_imbalance_rising():
+    # -30 pA at -1 mV to +10 pA at +3 mV crosses zero three quarters of the way, at +2 mV
+    rows = [(0.299, 0.299, 0.300, -3e-11), (0.303, 0.303, 0.300, 1e-11)]
+    assert bench.comparator_offset(rows) == pytest.approx(0.002, abs=1e-9)
 
 
-def test_no_trip_fails():
-    rows = [(0.29, 0.29, 0.3, 0.01), (0.30, 0.30, 0.3, 0.02)]
+def test_no_balance_fails():
+    rows = [(0.29, 0.29, 0.3, 2e-11), (0.30, 0.30, 0.3, 1e-11)]
     with pytest.raises(SystemExit):
-        bench.comparator_offset(rows, 1.2)
+        bench.comparator_offset(rows)
 
 
 def test_a_garbled_sweep_fails(tmp_path):
