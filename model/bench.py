@@ -119,6 +119,9 @@ stop when v(clk) > $half
 tran 1u {tstop}{max_step}
 alter rforce = 1e15
 delete all
+stop when v(xcore.xramp.reset) > $half
+resume
+delete all
 stop when v(xcore.xramp.reset) < $half
 resume
 meas tran clock_first when v(clk)=$half rise=1
@@ -281,6 +284,9 @@ def run_view(view, temp, vdd, code, tester, folder):
     for number, max_step in enumerate(ATTEMPTS):
         setting = "as written" if max_step is None else f"maximum step {max_step * 1e6:g} us"
         path = os.path.join(folder, f"{view}_attempt{number + 1}.sp")
+        for name in ("current", "offset"):
+            if os.path.exists(os.path.join(folder, f"{view}_{name}.txt")):
+                os.remove(os.path.join(folder, f"{view}_{name}.txt"))
         with open(path, "w") as handle:
             handle.write(deck(view, temp, vdd, code, tester, folder, max_step))
         print(f"model: {view} view, {temp:g} C, {vdd:g} V, code {code}, attempt {number + 1} ({setting})",
