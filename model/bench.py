@@ -54,13 +54,20 @@ CONTROL = """\
 .control
 option temp = {temp}
 alter vdd dc = {vdd}
-{code_levels_test}
 
-* threshold with the ramp at VSS
-op
-let vth_start = v(xcore.vth)
+* Run the DC sweeps at code 0, because with some codes the operating point at 0 C falls back to a transient
+* one that costs seconds. The forced ramp makes the code matter only through the switches' leakage.
+{code_levels_statics}
+
+* Threshold with the ramp near VSS. The first operating point can land in a partly started state of the
+* self-biased reference, which the next sweep point leaves, so the threshold is read at the third point.
+dc vforce 0 4m 2m
+let vth_start = v(xcore.vth)[2]
+let vth_settled = v(xcore.vth)[1]
+let vth_moved = abs(vth_start - vth_settled)
+echo "threshold_moved = $&vth_moved"
 let top = vth_start - 3m
-let step = vth_start / 40
+let step = vth_start / 15
 let low = vth_start - 10m
 let high = vth_start + 10m
 let middle = vth_start / 2
@@ -181,7 +188,7 @@ def deck(view, temp, vdd, code, tester, folder, max_step):
             "vdd vdd 0 dc 1.2",
             CIRCUIT.format(trim_sources=trim_sources, trim_drivers=trim_drivers, clock_pins=clock_pins)]
     control = CONTROL.format(
-        temp=temp, vdd=vdd, code_levels_test=code_levels(code, vdd), folder=folder, view=view,
+        temp=temp, vdd=vdd, code_levels_statics=code_levels(0, vdd), folder=folder, view=view,
         capacitance_runs=capacitance_runs(code, vdd, not tester), tstop="3m",
         max_step="" if max_step is None else f" 0 {max_step:.3g}",
         settle=f"{SETTLE * 1e6:g}u", tester_period=TESTER_PERIOD if tester else "")
@@ -223,6 +230,14 @@ def number(figures, name):
 def ramp_current(rows):
     """Ramp current and threshold over the swing: the current is the mean weighted by the time spent at each
     level, and the threshold is read at the top of the sweep, next to the trip"""
+    # Drop a first point left in a partly started state of the reference, which shows as a threshold away from
+    # the rest of the sweep.
+    if abs(rows[0][2] - rows[1][2]) > 1e-3:
+        rows = rows[1:]
+    thresholds = sorted(row[2] for row in rows)
+    middle = thresholds[len(thresholds) // 2]
+    if any(abs(row[2] - middle) > 1e-3 for row in rows):
+        raise SystemExit("model: the threshold moves by more than 1 mV over the ramp current sweep")
     levels = [row[0] for row in rows]
     currents = [row[1] for row in rows]
     if min(currents) <= 0 or any(b <= a for a, b in zip(levels, levels[1:])):
@@ -273,6 +288,10 @@ def blocks(figures, folder, view, code):
     # back to at the release from 8 us later.
     start = number(figures, "ramp_settled") - current_bottom / low * SETTLE
 
+    if number(figures, "threshold_moved") > 1e-3:
+        raise SystemExit(f"model: the {view} view's threshold still moves by more than 1 mV near VSS")
+    if not 0 < clock_first - crossing < 200e-6 or not 0 < release - clock_first < 200e-6:
+        raise SystemExit(f"model: the {view} view's comparator or reset time is outside 0 to 200 us")
     figures_out = period.Blocks(capacitance=middle, swing=swing,
                                 threshold=threshold, offset=offset, start=start, current=current,
                                 comparator=clock_first - crossing, reset=release - clock_first)
