@@ -112,7 +112,7 @@ echo "capacitance_high = $&capacitance"
 set capacitance_high = $&capacitance
 
 * Force the ramp at its own slope from 15 mV below the threshold up to the clock edge, then let it go, so the
-* reset and everything after it are the free core. The operating point starts where the last AC run ended.
+* reset and everything after it are the free core.
 let slope = $current_top / $capacitance_high
 let approach = $near_high
 let finish = approach + slope

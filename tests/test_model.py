@@ -124,6 +124,21 @@ def test_ramp_current_is_the_time_weighted_mean():
     assert bottom == 1e-9
 
 
+def test_a_partly_started_first_point_is_dropped():
+    # the first point holds the reference at 0.114 V and 0.93 nA, the rest at 0.250 V and 1.2 nA
+    rows = [(0.0, 0.93e-9, 0.114)] + [(0.01 * index, 1.2e-9, 0.250) for index in range(1, 11)]
+    current, threshold, bottom = bench.ramp_current(rows)
+    assert current == pytest.approx(1.2e-9, rel=1e-9)
+    assert threshold == 0.250
+    assert bottom == 1.2e-9
+
+
+def test_a_threshold_that_moves_fails():
+    rows = [(0.01 * index, 1.2e-9, 0.250 if index < 6 else 0.245) for index in range(11)]
+    with pytest.raises(SystemExit):
+        bench.ramp_current(rows)
+
+
 def test_offset_from_a_known_balance():
     rows = bench.read_rows(os.path.join(CASES, "model_offset_sweep.txt"), 3)
     # the imbalance falls from +10 pA at -1 mV to -30 pA at +3 mV, so it crosses zero a quarter of the way, at 0 mV
