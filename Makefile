@@ -60,7 +60,7 @@ build/logic/pg_logic_gates.spice: spice/pg_logic_gates.spice.in build/logic/pg_l
 LAYOUT_CELLS := pg_bias pg_comparator pg_trimcap pg_ramp
 LAYOUTS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot datasheet-plots
 
 layout: $(LAYOUTS)
 
@@ -70,6 +70,10 @@ $(LAYOUTS) &: layout/pg_osc_core.py
 
 layout-plot: $(LAYOUTS) scripts/plot_layout.py
 	$(KLAYOUT) -r scripts/plot_layout.py
+
+# the datasheet's plots, from the last sign-off run of signoff/paceguard.toml (or RUN=build/signoff/NAME/spec)
+datasheet-plots: scripts/plot_datasheet.py | venv
+	$(PYTHON) scripts/plot_datasheet.py $(RUN)
 
 # device sweeps, EKV fit and sizing table
 sizing: build/design/ekv_fit.json | venv

@@ -224,6 +224,47 @@ Extracted core too slow for the default solver
    1.1 s for the same run with every capacitor kept, so both configurations now add ``klu`` to their options. KLU
    must stay out of any .noise analysis.
 
+Model
+-----
+
+Offset sweep through the trip did not converge
+   A DC sweep of the forced ramp through the comparator's trip point left unconverged points near the trip (the
+   forced ramp read 0 V against 0.31 V at its source), cost about 8 s each and bracketed the offset only to 2 to
+   9 mV. The model bench now ties the first stage's output to its mirror node through 1 Ohm and takes the zero of the
+   current between them, the input pair's imbalance, which costs 0.5 s and gave 2.37 mV inside that bracket.
+
+First operating point in a partly started reference
+   The first operating point of the self-biased reference can land part-way up: V_TH read 0.114 V against 0.250 V
+   at slow_cold, sample 9, 1.08 V. The threshold is read at the third sweep point and checked against the rest of
+   the sweep. With trim code 1 or 2 at 0 C the operating point fell back to a transient one that cost seconds, so
+   the DC sweeps run at code 0.
+
+Ramp start above VSS
+   The ramp starts about 0.4 mV above VSS, because pg_ramp's slow node couples 4 fF into the ramp while it finishes
+   charging after the reset lets go. Reading the start 1 us after the release left the model 0.21 % high, and
+   extrapolating the free slope back from 8 us brings it to +0.06 %. The reset was first timed from a clock edge
+   that can cross before the reset rises, which voided 6 of 40 typ runs; the bench now waits for the reset to rise.
+
+Delay terms larger than planned
+   At typ and 37 C the comparator term is 20.3 us and the reset 10.1 us, 6.0 % of the period against the 2 % that
+   the plan allowed, from the model bench's parts and from a plain core transient from power-up (20.2 and 10.1 us).
+   The drift rows still hold with them, so the comparator was left as it is.
+
+.noise under KLU
+   ngspice 45 stops a .noise analysis under ``option klu`` ("Noise simulation is not (yet) supported"), and both
+   configurations set klu. The jitter bench switches to the sparse solver with ``option sparse`` just before the
+   noise analysis and checks the solver line in each log. The sparse solver took about 28 s to find the extracted
+   core's operating point, so each noise deck starts from the KLU run's node voltages as ``.nodeset`` lines (0.75 s).
+   A deck holding those lines must not run on KLU, which then stops with "doAnalyses: out of memory". rhigh's thermal
+   noise in .noise equals the square root of 4kTR within 1e-5 (158.5 kOhm at 37 C), and it adds its own flicker
+   noise (53.8 against 52.1 nV per root hertz at 1 Hz and 10 nA).
+
+Jitter estimate high in its largest term
+   The jitter bench counts the ramp current's noise above 1/T as if it were sampled at the decision, though the
+   ramp capacitor averages it over each period, so the reference term, the largest, is high by about 7. The
+   interval_jitter row is met with that margin (0.028 to 0.037 % against 0.1 %, ``signoff sim`` of ``jitter``,
+   2026-12-23), and its share is taken of the untrimmed code-16 ramp time, which also raises it.
+
 Whole circuit
 -------------
 
