@@ -105,7 +105,8 @@ array inside a dummy ring. The plot below is generated from the layout by `make 
 ## Getting started
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library
-(`ivlng`), xschem, KLayout, Yosys with `read_slang`, Icarus Verilog 13 built with `libvvp`, and Python 3 with `venv`.
+(`ivlng`), xschem, KLayout, Yosys with `read_slang`, Icarus Verilog 13 built with `libvvp`, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME` (for the logic's flow), and Python 3 with `venv`.
 Sign-off uses `signoff`, the sign-off command installed on the design machines; it is a tool that the project needs
 and does not contain. Only a run whose last line reads `SIGNOFF PASS` is signed off. A run
 that ends `SIGNOFF OPEN` has every failure on the list in `signoff/pending`, which is what a first transistor cut
@@ -137,10 +138,12 @@ signoff sim signoff/paceguard.toml trim --corner typ
 | `layout/` | The KLayout script that draws the oscillator core's four leaf cells (`make layout`) |
 | `spice/` | The oscillator core and the top level, in hand-written SPICE, and the template of the logic's gate view for the whole-circuit benches |
 | `rtl/` | The interval logic in SystemVerilog, synthesised to the kit's cells by `make logic` |
+| `flow/` | The logic's configuration and constraints for the stock OpenROAD flow (`make logic-flow`) |
+| `model/` | The period model, the production trim, and the model, agreement and jitter benches |
 | `benches/` | ngspice testbenches, one deck a bench; `benches/logic/` wraps the gate netlist for ngspice's d_cosim |
 | `design/` | Device sweeps, the EKV fit and the sizing table |
-| `scripts/` | Synthesis and the logic netlister |
-| `tests/` | pytest tests and the Icarus logic bench |
+| `scripts/` | Synthesis, the logic netlister, the logic bench and flow scripts, and the plot scripts |
+| `tests/` | pytest tests, the self-checking Icarus logic bench and its reference model, and the planted faults |
 | `signoff/` | The two sign-off configurations, their locked limits and the list of open items |
 | `crossings/` | The configuration of `make crossings`: each block's shortest bench at the crossings of the ranges, outside CI |
-| `doc/` | Design notes, the design review, the crossings record and the plot of the drawn core |
+| `doc/` | The datasheet, design notes, the design review, the crossings record and the plots |
