@@ -36,20 +36,22 @@ cpad electrode 0 5p
 .control
 save v(xdut.clk) v(balance) v(xdut.bal_en) v(xdut.gate) v(vdd) v(vstim)
 
-* Power-up is followed by 80 balance periods, so BAL_EN is high and steady from the sixth clock edge on.
-tran 5u 8m
+* Power-up is followed by 80 balance periods, so BAL_EN is high and steady from its rise on. Time four clock
+* periods from the second clock edge after that rise.
+tran 5u 11m
 let half_core = vecmax(v(vdd)) / 2
-meas tran clock_sixth when v(xdut.clk)=$&half_core rise=6
-meas tran clock_tenth when v(xdut.clk)=$&half_core rise=10
-meas tran pin_first when v(balance)=$&half_core rise=1 td=$&clock_sixth
-meas tran pin_fifth when v(balance)=$&half_core rise=5 td=$&clock_sixth
-let clock_period = (clock_tenth - clock_sixth) / 4
+meas tran enable_rise when v(xdut.bal_en)=$&half_core rise=1
+meas tran clock_start when v(xdut.clk)=$&half_core rise=2 td=$&enable_rise
+meas tran clock_end when v(xdut.clk)=$&half_core rise=6 td=$&enable_rise
+meas tran pin_first when v(balance)=$&half_core rise=1 td=$&clock_start
+meas tran pin_fifth when v(balance)=$&half_core rise=5 td=$&clock_start
+let clock_period = (clock_end - clock_start) / 4
 let pin_period = (pin_fifth - pin_first) / 4
 let period_error_pct = abs(pin_period / clock_period - 1) * 100
 
 * edges of the balance switch's enable and of the pass gate in the same window
 let count = length(time)
-let inside = (time ge clock_sixth) * (time le clock_tenth)
+let inside = (time ge clock_start) * (time le clock_end)
 let enable_high = v(xdut.bal_en) gt half_core
 let stimulus_level = vecmax(v(vstim))
 let pass_on = v(xdut.gate) lt (stimulus_level / 2)
