@@ -58,8 +58,8 @@ First review
    * - R7
      - (TC + L) T is the shortest pulse spacing, not the interval.
      - Minor
-     - The model gives interval_ms as TC T and spacing_ms as (TC + L) T.
-     - Not built yet (model bench)
+     - The model gives interval_ms as TC T and spacing_ms as (TC + L) T, with L = 4 periods of the request path.
+     - ``model`` bench (interval, and spacing_ms printed); ``tests/test_model.py``
    * - R8
      - The oscillator on the BALANCE pin in test mode could toggle the balance switch.
      - Minor
@@ -80,7 +80,7 @@ First review
      - A 5-bit binary array cannot reach ±25% with every local step under 2%.
      - Minor
      - The step is stated against the period at code 16 (1.75%); the local step at code 0 is larger and stated.
-     - ``trim`` bench
+     - ``trim`` bench; the production trim's code and count cases in ``tests/test_model.py``
    * - R12
      - 64 balance periods are too few time constants at fast_hot.
      - Minor
@@ -123,9 +123,9 @@ Second review
      - The period-change and model-agreement rows could pass on the schematic although they are stated on the
        extracted core.
      - Serious
-     - osc_supply and agreement are to simulate the netlist extracted from the current layout, and stay pending
-       until the core is drawn.
-     - Not built yet (drawn core, analog configuration)
+     - osc_supply, model and agreement simulate the netlists extracted from the current layout, with the core's
+       leaf cells listed in each command bench.
+     - ``osc_supply`` in ``pg_osc_core.toml`` (period_supply), ``agreement`` (model_agreement)
    * - S4
      - The falling edge of a rejected STIM could set a request through a race between the latch and the NAND.
      - Serious
@@ -237,3 +237,15 @@ measured at 0, 37 and 70 C at each process. The table keeps its findings and wha
      - STIM has a clock of its own in the flow's constraints, asynchronous to the oscillator's, and the oscillator
        clock is constrained at 300 us with its falling edge 2 us after the rising one.
      - ``logic_flow`` (logic_setup, logic_hold, logic_route)
+   * - F13
+     - The comparator and reset times are 20.3 and 10.1 us at typ and 37 C, 6 % of the period against the 2 % that
+       the plan allowed.
+     - Minor
+     - Kept, because the drift rows hold with them and the model carries them into the interval.
+     - ``model`` bench parts (comparator_us, reset_us); ``drift`` (drift_cold, drift_hot)
+   * - F14
+     - The period jitter had no figure.
+     - Minor
+     - An estimate from .noise at the comparator's trip point, summed over 670 periods (0.028 to 0.037 % of the
+       interval), high by about 7 in the ramp current's term.
+     - ``jitter`` bench (interval_jitter)

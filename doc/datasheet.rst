@@ -1,0 +1,355 @@
+PaceGuard datasheet
+===================
+
+PaceGuard is a stimulus-safety macro for an implantable cardiac pacemaker chip in IHP SG13G2. Your digital core
+asks for a pacing pulse on STIM, and PaceGuard passes it to the electrode only when the refractory interval has
+passed since the start of the last pulse. A request inside the interval is dropped, never queued. The interval is
+counted in periods of a trimmed nanoamp relaxation oscillator, so you set it once per die with a 5-bit trim code
+and a 10-bit terminal count from one period measurement on the tester. The macro draws about 65 nA from the 1.2 V
+core supply when idle.
+
+A pulse connects the stimulus supply VSTIM to ELECTRODE through an sg13_hv PMOS pass switch for exactly one
+oscillator period, about 0.5 ms. One period later a balance switch discharges the coupling capacitor through a
+2 kOhm rppd resistor for 80 periods. The two switches never conduct together, and no path joins VSTIM to the
+electrode outside a pulse. When the core supply drops below a brown-out level, however briefly, the logic is reset
+and then starts with a full balance phase and a full interval.
+
+Every figure below names the run that made it and whether it comes from the model, from schematics or from the
+oscillator core's extracted layout. In the whole-circuit runs the core's four leaf cells are extracted and the level
+shifter, the switches and the kit's cells are schematics.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 10 64
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - VDD, VSS
+     - supply
+     - core
+     - 1.08 to 1.32 V. VSS is shared with the stimulus domain.
+   * - VSTIM
+     - supply
+     - stimulus
+     - 3.0 to 3.6 V.
+   * - STIM
+     - input
+     - core
+     - Pacing request, taken on its rising edge. Each rising edge makes at most one request. Keep it low for at
+       least 1 us between requests (the logic's timing constraint).
+   * - TRIM[4:0]
+     - static input
+     - core
+     - Oscillator trim code. The production trim sets it; 16 is the middle of the range.
+   * - TC[9:0]
+     - static input
+     - core
+     - Terminal count in oscillator periods, about 670 in use. 0 is read as 1023. Keep it above 82, because a
+       shorter interval would end inside the balance phase.
+   * - TEST
+     - input
+     - core
+     - 1 puts the oscillator on the BALANCE pin for the tester. The balance switch keeps its own enable.
+   * - ELECTRODE
+     - output
+     - stimulus
+     - Pass switch drain, to the 10 uF coupling capacitor of the electrode.
+   * - BALANCE
+     - output
+     - core
+     - High during the balance phase, or the oscillator's clock while TEST is 1.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Core supply VDD
+     - 1.08 to 1.32 V
+   * - Stimulus supply VSTIM
+     - 3.0 to 3.6 V
+   * - Temperature
+     - 0 to 70 C
+   * - Electrode load (bench model)
+     - 10 uF coupling capacitor, then 500 Ohm in series with 10 uF, and 5 pF of pad and lead capacitance
+       (an estimate until the pad ring is drawn)
+
+The sign-off corners are typ (tt, 1.2 V, 37 C, 3.3 V stimulus), slow_cold (ss, 1.08 V, 0 C, 3.0 V, wcs resistors
+and capacitors) and fast_hot (ff, 1.32 V, 70 C, 3.6 V, bcs). Four more crossings of these ranges are recorded in the
+crossings record.
+
+Electrical characteristics
+--------------------------
+
+The figures come from the sign-off run of the clean-clone CI run of 2026-12-23 on commit 49f1f7c at the three sign-off corners, with 20 fixed-seed mismatch samples where
+a row names them. Min and max are over the corners (and samples), typ is the typ corner. "Extracted" means the
+oscillator core's leaf cells from their drawn layouts, "schematic" the output stage and the kit's cells, and
+"model" the period model fed by block figures of the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 9 9 9 8 29
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source and conditions
+   * - Refractory interval after trim
+     - 310.6
+     - 338.7 to 342.1
+     - 374.1
+     - ms
+     - model, 1.08 and 1.32 V, 20 samples a corner; limit 300 to 390
+   * - Shortest pulse spacing, (TC + 4) periods
+     - 312.3
+     - 340.7 to 344.2
+     - 376.3
+     - ms
+     - model, as above
+   * - Oscillator period at code 16, 1.2 V, 37 C
+     - 349.5
+     - 508.9
+     - 690.2
+     - us
+     - extracted, each corner's process, before trim
+   * - Period change from 1.08 to 1.32 V
+     - 0.66
+     - 0.78
+     - 0.93
+     - %
+     - extracted; limit 2
+   * - Period at 0 C over 37 C
+     - 1.0925
+     - 1.0942
+     - 1.0944
+     -
+     - extracted, 1.2 V; limit 1.10
+   * - Period at 70 C over 37 C
+     - 0.9232
+     - 0.9249
+     - 0.9254
+     -
+     - extracted, 1.2 V; limit 0.91
+   * - Trim range, code 0 and code 31 against code 16
+     - -29.32, +26.47
+     - -28.97, +27.03
+     - -28.37, +27.25
+     - %
+     - extracted; monotonic at every corner
+   * - Largest trim step, as a share of the code-16 period
+     - 1.83
+     - 1.87
+     - 1.92
+     - %
+     - extracted; 1.82 to 1.90 over 20 samples at typ
+   * - Period spread with mismatch, sigma over mean
+     -
+     - 0.0144
+     -
+     -
+     - extracted, 20 samples at typ
+   * - Comparator offset, sigma
+     -
+     - 2.29
+     -
+     - mV
+     - extracted, 20 samples at typ; limit 3
+   * - Model period against the extracted core
+     - 0.033
+     - 0.047
+     - 0.120
+     - %
+     - model and extracted, code 16, 1.2 V; limit 2
+   * - Interval jitter over 670 periods (estimate)
+     - 0.028
+     - 0.032
+     - 0.037
+     - %
+     - model, from .noise; period jitter 1.07 to 4.33 us rms
+   * - Reference settling after a 100 us supply ramp
+     - 161
+     - 268
+     - 493
+     - us
+     - extracted; limit 1000
+   * - Reference loop gain, largest magnitude
+     - 0.301
+     - 0.315
+     - 0.315
+     -
+     - extracted; limit 0.8
+   * - Brown-out level
+     - 0.635
+     - 0.808 to 0.829
+     - 1.020
+     - V
+     - extracted, 20 samples a corner; limit 1.03
+   * - Idle core current
+     -
+     - 65.3
+     -
+     - nA
+     - extracted core 44.2 nA and the logic's transistor leakage in reset 21.0 nA, typ only; limit 100
+   * - Leading-edge electrode amplitude
+     - 97.86
+     - 98.32
+     - 98.62
+     - % of VSTIM
+     - schematic output stage, bench load; limit 95
+   * - Pulse width, one period
+     - 324
+     - 509
+     - 752
+     - us
+     - whole circuit, terminal count 8
+   * - Electrode discharge to 1 % of its start through the balance switch
+     - 51.0
+     - 55.4
+     - 59.9
+     - ms
+     - schematic output stage; the 80-period balance phase lasts about 3 time constants
+   * - Electrode leakage outside a pulse
+     - 0.0007
+     - 0.23
+     - 8.41
+     - nA
+     - schematic output stage; limit 10
+   * - Logic setup and hold slack
+     - 999.6, 0.118
+     -
+     -
+     - ns
+     - routed logic, slow and fast corners with a 5 % derate
+
+
+Production trim and test mode
+-----------------------------
+
+You trim each die once, at 37 C and 1.2 V, with TRIM at 16:
+
+1. Set TEST to 1 and time the period on the BALANCE pin.
+2. Pick the trim code whose predicted period is nearest 510 us. The prediction scales your measured period by the
+   period of each code against code 16 at typ (``model/trim.py`` holds that table, from the extracted core).
+3. Pick the terminal count that brings TC times the predicted period nearest the target of 340.3 ms.
+4. Set TEST back to 0.
+
+The target is the one that leaves the same margin to both ends of the interval row at the worst drift figures:
+340.3 ms is the geometric mean of 300 and 390 ms divided by the product of the period's ratios at 0 C (at most
+1.0944) and at 70 C (at least 0.9232) against 37 C. It lands 372.4 ms at 0 C and 314.2 ms at 70 C. The procedure
+refuses a period that no code and count can bring within 0.5 % of the target, a count of 82 or less, and any
+missing or garbled measurement. The kit's corners move the period from 0.675 to 1.375 of nominal, more than the
+trim's -29 % to +27 %, so the terminal count takes up the rest: a die on target uses TC = 670, and a fast die about
+780.
+
+Interval budget
+---------------
+
+The model bench applies the production trim once per die and mismatch sample, then computes the interval at the
+corner's temperature and both ends of the core supply from block figures of the same die:
+T = C(code) (V_TH + V_OS) / I_RAMP + t_comparator + t_reset, and the interval TC T. Its block figures come from short
+runs of the extracted core through sign-off (DC sweeps for V_TH, I_RAMP and the comparator's offset, an AC run for
+C(code), and a transient for the comparator and reset times). It agrees with a free-running period of the same
+extracted core within the agreement figure above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - TC
+     - Period after trim (us)
+     - Comparator (us)
+     - Reset (us)
+     - Interval (ms)
+   * - typ
+     - 14 to 17
+     - 661 to 673
+     - 503.9 to 517.0
+     - 18.0 to 22.3
+     - 8.5 to 11.4
+     - 338.7 to 342.1
+   * - slow_cold
+     - 0 to 2
+     - 660 to 675
+     - 543.2 to 565.1
+     - 20.9 to 27.4
+     - 15.5 to 20.6
+     - 365.6 to 374.1
+   * - fast_hot
+     - 31
+     - 733 to 781
+     - 401.0 to 425.9
+     - 13.8 to 16.3
+     - 5.1 to 6.6
+     - 310.6 to 314.8
+
+The ranges are over 20 mismatch samples and both ends of the core supply (the sign-off run of the clean-clone CI run of 2026-12-23 on commit 49f1f7c). The largest term is
+the temperature coefficient of rhigh with the delay terms: a die trimmed at 37 C runs 9.4 % long at 0 C and 7.7 %
+short at 70 C. The core supply adds about 1 % from end to end, and trim and count resolution leave under 0.5 %.
+The delay terms (comparator and reset) are about 6 % of the period at typ and 37 C, three times what the plan
+allowed, and the drift rows still hold with them. The jitter is an estimate from .noise at the comparator's trip
+point, summed over 670 periods with the reference's low-frequency noise taken as common to every period: 102 us
+at typ, 0.032 % of the interval. It counts the ramp current's noise as if sampled, which overstates its largest term
+by about 7.
+
+The interval lies within 300 to 390 ms at every corner and sample. The stretch target of 310 to 360 ms is met at
+typ and fast_hot and missed at slow_cold.
+
+Plots
+-----
+
+The plots are made by ``make datasheet-plots`` (``scripts/plot_datasheet.py``) from the logs of the same sign-off
+run as the tables, except the drawn core, which ``make layout-plot`` makes from the layout.
+
+.. figure:: period_temperature.png
+
+   Period at code 16 and 1.2 V against temperature, at each corner's process, resistors and capacitors (``drift``
+   bench, extracted core).
+
+.. figure:: period_code.png
+
+   Period against trim code at each corner (``trim`` bench, extracted core). The dashed line is the 510 us that the
+   production trim aims at.
+
+.. figure:: pulse.png
+
+   ELECTRODE, the tissue node, the pass switch's gate and BAL_EN through the first pulse of the ``system`` bench at
+   typ (whole circuit, terminal count 8).
+
+.. figure:: interval_samples.png
+
+   Interval after trim over the 20 mismatch samples at each corner and both ends of the core supply (model, fed by
+   block figures of the extracted core).
+
+.. figure:: pg_osc_core.png
+
+   The drawn oscillator core: pg_bias, pg_comparator, pg_trimcap and pg_ramp.
+
+Not met yet
+-----------
+
+These items are open and stand in ``signoff/pending`` with their best figures:
+
+- The whole-circuit benches run the logic as its synthesised gate netlist in Icarus. On its transistor netlist the
+  system bench stops on an all-NaN solution in ngspice within 50 us of power-up, on every rerun. The idle current
+  adds the transistor netlist's leakage in reset, but not its switching current.
+- The idle re-balance after 1024 periods has no whole-circuit run, because one would take about two hours. The
+  logic bench checks it.
+- The stretch target of 310 to 360 ms is missed at slow_cold, where the interval reaches about 374 ms. Meeting it
+  needs a period whose temperature coefficient is cut below about -1000 ppm/K.
+- The routed logic block carries one marker for each of the 15 global density rules of the kit's deck. They are
+  met on the finished chip after fill, which is not drawn yet.
+- One planted start-up slip (the start-up capacitor on VDD) moves no row, because the drawn reference starts from
+  a 100 us supply ramp without its start-up branch. A slower ramp is not simulated.
+- The level shifter, the switches and the interconnect between the core's cells are not drawn, and the 5 pF of
+  electrode pad capacitance is an estimate.

@@ -22,62 +22,68 @@ capacitor, so one TEST measurement per die sets the trim code and the terminal c
 
 ## Results
 
-The tables are spec/table.md of `signoff run signoff/paceguard.toml` and `signoff run signoff/pg_osc_core.toml`, run
-by `.ci/run` on a clean clone of commit 8f62d0d on 2026-12-23 at the three corners (typ, slow_cold, fast_hot), and again
-unchanged on commit 88a34f0 (27 minutes with an empty HOME). Both
-ended `SIGNOFF OPEN`, with every failure on `signoff/pending`. The oscillator core's four leaf cells are simulated
-from their extracted layouts, and the level shifter, the switches and the kit's cells from their schematics (signoff
-labels every such row "on the schematic"). The logic runs as its synthesised gate netlist in Icarus, not on
-transistors, so the idle current has no logic leakage in it. A row reads "not measured" where a corner gave no
-figure, mostly because ngspice stopped on an all-NaN solution there (design notes, Whole circuit).
-`signoff/pending` names each unmet row with its best figure and the run behind it.
+The [datasheet](doc/datasheet.rst) gives the characteristics, the production trim and the interval budget. The
+tables below are spec/table.md of `signoff run signoff/paceguard.toml` and `signoff run signoff/pg_osc_core.toml`
+in the clean-clone CI run of 2026-12-23 on commit 49f1f7c, at the three corners (typ, slow_cold, fast_hot), with an
+empty HOME. `pg_osc_core` ended `SIGNOFF PASS`. In `paceguard` every row was met except test_balance_steady, whose
+window the balance phase's new start had moved onto BAL_EN's rise; the next commit times the window from that rise
+(met at typ and slow_cold in `signoff sim`), and CI was stopped during its faults stage. The oscillator core's four
+leaf cells are simulated from their extracted layouts, and the level shifter, the switches and the kit's cells from
+their schematics (signoff labels every such row "on the schematic"). The whole-circuit benches run the logic as its
+synthesised gate netlist in Icarus, and the idle current adds the leakage of its transistor netlist held in reset.
+The interval rows are the model's, fed by block figures of the extracted core. `signoff/pending` names each open
+item with its best figure and the run behind it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Refractory interval after trim, both ends of the core supply, with mismatch (model) | at least 300, at most 390 |  | ms |  |  |  | not measured |
-| Refractory interval after trim, stretch target (model) | at least 310, at most 360 |  | ms |  |  |  | not measured (stretch) |
+| Refractory interval after trim, both ends of the core supply, with mismatch (model) | at least 300, at most 390 | 310.63 | ms | fast_hot vdd=1.08 sample 10 | 310.63 | 374.08 | met |
+| Refractory interval after trim, stretch target (model) | at least 310, at most 360 | 374.08 | ms | slow_cold vdd=1.32 sample 10 | 310.63 | 374.08 | missed (stretch) |
 | Pulses after a request inside the interval, terminal count 8, whole circuit on transistors | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Pulses after a request past the interval, terminal count 8, whole circuit on transistors | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
-| Pulses after a request inside the interval, terminal count 8, every corner | at least 0, at most 0 |  |  |  |  |  | not measured |
-| Pulses after a request past the interval, terminal count 8, every corner | at least 1, at most 1 |  |  |  |  |  | not measured |
-| Oscillator period change from 1.08 V to 1.32 V core supply, as a share of the period at 1.2 V (extracted core) | at most 2 | 0.93111 | % | slow_cold | 0.66227 | 0.93111 | met on the schematic |
-| Reference current at 90% of its final value, from the start of a 100 us core supply ramp | at most 1000 | 494.45 | us | slow_cold | 165.17 | 494.45 | met on the schematic |
-| Largest magnitude of the self-biased reference's loop gain over frequency, at its operating point | at most 0.8 | 0.31476 |  | typ | 0.30119 | 0.31476 | met on the schematic |
+| Pulses after a request inside the interval, terminal count 8, every corner | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
+| Pulses after a request past the interval, terminal count 8, every corner | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
+| Oscillator period change from 1.08 V to 1.32 V core supply, as a share of the period at 1.2 V (extracted core) | at most 2 | 0.932 | % | slow_cold | 0.66301 | 0.932 | met |
+| Reference current at 90% of its final value, from the start of a 100 us core supply ramp | at most 1000 | 493.31 | us | slow_cold | 161.03 | 493.31 | met on the schematic |
+| Largest magnitude of the self-biased reference's loop gain over frequency, at its operating point | at most 0.8 | 0.31475 |  | typ | 0.30112 | 0.31475 | met on the schematic |
 | Leading-edge electrode amplitude as a share of the stimulus supply, into the bench load | at least 95 | 97.86 | % | slow_cold | 97.86 | 98.617 | met on the schematic |
-| Core supply current with no request, averaged over whole oscillator periods of a transient | at most 100 | 40.809 | nA | typ | 40.809 | 40.809 | met on the schematic |
-| Largest difference between the model's oscillator period and the extracted core's, as a share of the core's | at most 2 |  | % |  |  |  | not measured |
-| Failed checks of the self-checking logic bench against its reference model | at least 0, at most 0 |  |  |  |  |  | not measured |
-| Output bits still unknown after reset in Icarus | at least 0, at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Violations left in the routed logic by the flow's router and DRC | at least 0, at most 0 |  |  |  |  |  | not measured |
-| Oscillator period at 0 C over the period at 37 C, code 16, 1.2 V, at the corner's process | at most 1.1 | 1.0945 |  | slow_cold | 1.0925 | 1.0945 | met on the schematic |
-| Oscillator period at 70 C over the period at 37 C, code 16, 1.2 V, at the corner's process | at least 0.91 | 0.92318 |  | fast_hot | 0.92318 | 0.92536 | met on the schematic |
-| Period at code 0 against code 16 | at most -25 |  | % |  |  |  | not measured |
-| Period at code 31 against code 16 | at least 25 |  | % |  |  |  | not measured |
-| Largest step between neighbouring codes, as a share of the code-16 period | at most 2 |  | % |  |  |  | not measured |
-| 1 when the period rises with every code step | at least 1, at most 1 |  |  |  |  |  | not measured |
-| Pulses before the first request, from power-up | at least 0, at most 0 |  |  |  |  |  | not measured |
-| Pulses after the first request, made once the interval has passed | at least 1, at most 1 |  |  |  |  |  | not measured |
-| Time with both the pass and the balance switch on, whole circuit | at most 0 |  | ns |  |  |  | not measured |
-| Pulses caused by 2 us core supply dips while idle, during a pulse and during balance | at least 0, at most 0 |  |  |  |  |  | not measured |
-| Time with both switches on around the core supply dips | at most 0 |  | ns |  |  |  | not measured |
-| Logic resets seen after the core supply dips | at least 1 |  |  |  |  |  | not measured |
+| Core supply current with no request, averaged over whole oscillator periods of a transient | at most 100 | 65.256 | nA | typ | 65.256 | 65.256 | met on the schematic |
+| Largest difference between the model's oscillator period and the extracted core's, as a share of the core's | at most 2 | 0.1196 | % | slow_cold | 0.03349 | 0.1196 | met |
+| Failed checks of the self-checking logic bench against its reference model | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met |
+| Output bits still unknown after reset in Icarus | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met |
+| Worst setup slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 999.65 | ns | typ | 999.65 | 999.65 | met |
+| Worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 0.1182 | ns | typ | 0.1182 | 0.1182 | met |
+| Violations left in the routed logic by the flow's router and DRC | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met |
+| Period on the BALANCE pin with TEST high against the oscillator's own, whole circuit | at most 0.1 | 0 | % | typ | 0 | 0 | met on the schematic |
+| Edges of the balance switch's enable over four clock periods of the balance phase with TEST high, whole circuit | at least 0, at most 0 | 1 |  | typ | 0 | 1 | missed on the schematic |
+| Edges of the pass switch over the same periods with TEST high and no request, whole circuit | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
+| Oscillator period at 0 C over the period at 37 C, code 16, 1.2 V, at the corner's process | at most 1.1 | 1.0944 |  | slow_cold | 1.0925 | 1.0944 | met |
+| Oscillator period at 70 C over the period at 37 C, code 16, 1.2 V, at the corner's process | at least 0.91 | 0.92318 |  | fast_hot | 0.92318 | 0.92536 | met |
+| Interval jitter over 670 periods as a share of the interval, an estimate from .noise at the comparator's trip point (model) | at most 0.1 | 0.03655 | % | slow_cold | 0.02815 | 0.03655 | met |
+| Period at code 0 against code 16 | at most -25 | -28.372 | % | fast_hot | -29.316 | -28.372 | met |
+| Period at code 31 against code 16 | at least 25 | 26.465 | % | fast_hot | 26.465 | 27.251 | met |
+| Largest step between neighbouring codes, as a share of the code-16 period | at most 2 | 1.9185 | % | slow_cold | 1.8299 | 1.9185 | met |
+| 1 when the period rises with every code step | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met |
+| Pulses before the first request, from power-up | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
+| Pulses after the first request, made once the interval has passed | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
+| Time with both the pass and the balance switch on, whole circuit | at most 0 | 0 | ns | typ | 0 | 0 | met on the schematic |
+| Pulses caused by 2 us core supply dips while idle, during a pulse and during balance | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
+| Time with both switches on around the core supply dips | at most 0 | 0 | ns | typ | 0 | 0 | met on the schematic |
+| Logic resets seen after the core supply dips | at least 1 | 1 |  | typ | 1 | 1 | met on the schematic |
 | Electrode pulses with the stimulus supply up and the core supply at 0, or lost during a pulse | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Electrode leakage from the stimulus supply outside a pulse, both switches off | at most 10 | 8.4124 | nA | fast_hot | 0.00072227 | 8.4124 | met on the schematic |
-| Brown-out level: the higher of the core supply at which READY falls on a slow ramp down and the one at which the brown-out flag clears on the way up, with mismatch | at most 1.03 | 1.0647 | V | slow_cold sample 13 | 0.6736 | 1.0647 | missed on the schematic |
-| Brown-out level above the lowest supply dip through which two flip-flops keep a 1 and a 0, with mismatch | at least 0.05 | 0.4986 | V | fast_hot sample 10 | 0.4986 | 0.96467 | met on the schematic |
-| Comparator input offset at a 0.3 V common mode, standard deviation over mismatch samples | at most 3 |  | mV |  |  |  | not measured |
-| Oscillator period at code 16, standard deviation over mean of mismatch samples | at most 0.05 |  |  |  |  |  | not measured |
-| Period step from code 15 to 16, the largest bit change, as a share of the code-16 period, with mismatch | at most 2 | 1.8954 | % | typ sample 10 | 1.8155 | 1.8954 | met on the schematic |
-| Period at code 0 against code 16, with mismatch | at most -25 | -28.866 | % | typ sample 11 | -29.054 | -28.866 | met on the schematic |
-| Period at code 31 against code 16, with mismatch | at least 25 | 26.932 | % | typ sample 11 | 26.932 | 27.112 | met on the schematic |
+| Brown-out level: the higher of the core supply at which READY falls on a slow ramp down and the one at which the brown-out flag clears on the way up, with mismatch | at most 1.03 | 1.0198 | V | slow_cold sample 14 | 0.63505 | 1.0198 | met on the schematic |
+| Brown-out level above the lowest supply dip through which two flip-flops keep a 1 and a 0, with mismatch | at least 0.05 | 0.46005 | V | fast_hot sample 11 | 0.46005 | 0.91985 | met on the schematic |
+| Comparator input offset at a 0.3 V common mode, standard deviation over mismatch samples | at most 3 | 2.2866 | mV | typ, sigma of 20 samples | 2.2866 | 2.2866 | met |
+| Oscillator period at code 16, standard deviation over mean of mismatch samples | at most 0.05 | 0.014389 |  | typ, sigma/mean of 20 samples | 0.014389 | 0.014389 | met |
+| Period step from code 15 to 16, the largest bit change, as a share of the code-16 period, with mismatch | at most 2 | 1.8963 | % | typ sample 10 | 1.817 | 1.8963 | met |
+| Period at code 0 against code 16, with mismatch | at most -25 | -28.893 | % | typ sample 4 | -29.076 | -28.893 | met |
+| Period at code 31 against code 16, with mismatch | at least 25 | 26.988 | % | typ sample 3 | 26.988 | 27.176 | met |
 
 The drawn core alone:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Oscillator period change from 1.08 V to 1.32 V core supply, as a share of the period at 1.2 V, extracted core alone | at most 2 |  | % |  |  |  | not measured |
+| Oscillator period change from 1.08 V to 1.32 V core supply, as a share of the period at 1.2 V, extracted core alone | at most 2 | 0.932 | % | slow_cold | 0.66301 | 0.932 | met |
 
 ## Drawn core
 
@@ -109,8 +115,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Ic
 OpenROAD-flow-scripts under `$FLOW_HOME` (for the logic's flow), and Python 3 with `venv`.
 Sign-off uses `signoff`, the sign-off command installed on the design machines; it is a tool that the project needs
 and does not contain. Only a run whose last line reads `SIGNOFF PASS` is signed off. A run
-that ends `SIGNOFF OPEN` has every failure on the list in `signoff/pending`, which is what a first transistor cut
-looks like.
+that ends `SIGNOFF OPEN` has every failure on the list in `signoff/pending`.
 
 On a fresh machine, these two commands do all the set-up. The first builds the netlists and the logic and runs the
 whole circuit at the typical corner, and the second runs the tests.
