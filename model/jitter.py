@@ -21,7 +21,6 @@ from rerun import kit_cells  # noqa: E402
 
 CODE = trim.MIDDLE
 TERMINAL_COUNT = 670
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # The decision averages the comparator's input over about its own delay, so the band is 1/(2 t_d). The delay
 # budget of 8 us is shorter than the delay that the model bench measures, which widens the band and raises the
@@ -188,18 +187,6 @@ def read_operating_point(path):
     return nodes
 
 
-def number(figures, name):
-    if name not in figures:
-        raise SystemExit(f"jitter: the deck printed no {name}")
-    try:
-        value = float(figures[name])
-    except ValueError:
-        raise SystemExit(f"jitter: {name} = {figures[name]} does not parse") from None
-    if not math.isfinite(value):
-        raise SystemExit(f"jitter: {name} = {figures[name]} is not finite")
-    return value
-
-
 def read_spectrum(path):
     """Frequencies and output noise densities of a wrdata file"""
     if not os.path.exists(path):
@@ -303,7 +290,7 @@ def run_deck(name, text, folder, solver):
         raise SystemExit(f"jitter: {name} did not end on {solver} (solvers in its log: {solvers})")
     figures = {}
     for line in log.splitlines():
-        match = FIGURE.match(line.strip())
+        match = bench.FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = match.group(2)
     return figures
@@ -348,11 +335,11 @@ def main():
 
     # trip point, slope and operating points on KLU
     figures = run_deck("jitter_operating", operating_deck(temp, vdd, folder), folder, "KLU")
-    trip = number(figures, "trip")
-    transconductance = number(figures, "transconductance")
-    current = number(figures, "ramp_current")
-    threshold = number(figures, "threshold")
-    capacitance = number(figures, "capacitance")
+    trip = bench.number(figures, "trip")
+    transconductance = bench.number(figures, "transconductance")
+    current = bench.number(figures, "ramp_current")
+    threshold = bench.number(figures, "threshold")
+    capacitance = bench.number(figures, "capacitance")
     if transconductance == 0 or current <= 0 or threshold <= 0 or capacitance <= 0:
         raise SystemExit("jitter: the transconductance, ramp current, threshold or capacitance is zero or negative")
     slope = current / capacitance

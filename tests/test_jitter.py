@@ -125,10 +125,10 @@ def test_missing_spectrum_fails(tmp_path):
 
 
 def test_missing_or_garbled_figure_fails():
-    assert jitter.number({"trip": "0.2976"}, "trip") == pytest.approx(0.2976)
+    assert jitter.bench.number({"trip": "0.2976"}, "trip") == pytest.approx(0.2976)
     for figures in ({}, {"trip": "0.29x"}, {"trip": "nan"}):
         with pytest.raises(SystemExit):
-            jitter.number(figures, "trip")
+            jitter.bench.number(figures, "trip")
 
 
 def test_operating_point_keeps_plain_nodes(tmp_path):

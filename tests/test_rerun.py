@@ -37,8 +37,7 @@ def test_includes_become_absolute(tmp_path):
     assert lines[2] == "r1 a 0 1k"
 
 
-def test_kit_cells_are_copied_whole(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+def test_kit_cells_are_copied_whole():
     text = rerun.kit_cells(["sg13g2_inv_1"])
     assert text.lower().startswith(".subckt sg13g2_inv_1 ")
     assert text.rstrip().lower().endswith(".ends") or ".ends" in text.splitlines()[-1].lower()
