@@ -59,16 +59,19 @@ build/logic/pg_logic_gates.spice: spice/pg_logic_gates.spice.in build/logic/pg_l
 # oscillator core layout, one KLayout script for the four leaf cells, and its plot
 LAYOUT_CELLS := pg_bias pg_comparator pg_trimcap pg_ramp
 LAYOUTS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed code under the temporary folder and deletes it again, so two
+# builds at once (sign-off's fault copies) race on one file in /tmp: give each tree a folder of its own.
+KLAYOUT := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 .PHONY: layout layout-plot datasheet-plots
 
 layout: $(LAYOUTS)
 
 $(LAYOUTS) &: layout/pg_osc_core.py
-	@mkdir -p build/layout
+	@mkdir -p build/layout build/tmp
 	$(KLAYOUT) -r layout/pg_osc_core.py
 
 layout-plot: $(LAYOUTS) scripts/plot_layout.py
+	@mkdir -p build/tmp
 	$(KLAYOUT) -r scripts/plot_layout.py
 
 # the datasheet's plots, from the last sign-off run of signoff/paceguard.toml (or RUN=build/signoff/NAME/spec)

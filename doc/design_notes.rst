@@ -265,6 +265,13 @@ Jitter estimate high in its largest term
    interval_jitter row is met with that margin (0.028 to 0.037 % against 0.1 %, ``signoff sim`` of ``jitter``,
    2026-12-23), and its share is taken of the untrimmed code-16 ramp time, which also raises it.
 
+Planted trim-bus fault not caught cleanly (open)
+   With the trim bus reversed in the core, the tester's code 16 is code 1, and the die trimmed from it gives
+   467.6 ms at typ (``signoff sim`` of ``model``, 2026-12-23). In the clean-clone CI run on commit fd335be, 22 of
+   the fast_hot runs stopped instead, because the production trim rightly refused a die whose TEST period of 253 us
+   needs a count above 1023, and one slow_cold run's corner view lost its clock measure. signoff counts a stopped
+   run as no catch, so the fault stands as a listed miss until it is aimed so that every run gives a figure.
+
 Whole circuit
 -------------
 
@@ -348,3 +355,14 @@ Electrode pin without its pad capacitance
    counts. In the sign-off run of 2026-12-22 the system bench meets every row at all three
    corners; the brownout bench meets its rows at typ and fast_hot, and at slow_cold it stops on the NaN at 1.56 ms,
    before its first event.
+
+Test-mode window on the balance phase's start
+   The RTL fix that starts every balance phase at count 2 moved BAL_EN's rise to the sixth clock edge, where the
+   ``test_mode`` bench's window began, so test_balance_steady read one edge at typ and slow_cold in the clean-clone
+   CI run on commit 49f1f7c. The window now starts at the second clock edge after BAL_EN's rise.
+
+KLayout PCells racing on one temporary file
+   The kit's PCell library writes preprocessed code to ``bondpad_code_pre.py`` in the temporary folder and deletes
+   it after loading. Sign-off builds its fault copies side by side, and in the clean-clone CI run on commit fd335be
+   one copy's ``make layout`` found the file already gone. The Makefile now gives KLayout a temporary folder inside
+   each tree (build/tmp).

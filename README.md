@@ -27,7 +27,9 @@ tables below are spec/table.md of `signoff run signoff/paceguard.toml` and `sign
 in the clean-clone CI run of 2026-12-23 on commit 49f1f7c, at the three corners (typ, slow_cold, fast_hot), with an
 empty HOME. `pg_osc_core` ended `SIGNOFF PASS`. In `paceguard` every row was met except test_balance_steady, whose
 window the balance phase's new start had moved onto BAL_EN's rise; the next commit times the window from that rise
-(met at typ and slow_cold in `signoff sim`), and CI was stopped during its faults stage. The oscillator core's four
+(met at typ and slow_cold in `signoff sim`), and CI was stopped during its faults stage. The clean-clone CI run on
+fd335be then met all 41 rows of `paceguard`, and failed in its faults stage on two planted faults: a KLayout
+temporary-file race in one fault copy's build, mended in the Makefile, and the trim-bus fault, now a listed miss. The oscillator core's four
 leaf cells are simulated from their extracted layouts, and the level shifter, the switches and the kit's cells from
 their schematics (signoff labels every such row "on the schematic"). The whole-circuit benches run the logic as its
 synthesised gate netlist in Icarus, and the idle current adds the leakage of its transistor netlist held in reset.
