@@ -265,12 +265,20 @@ Jitter estimate high in its largest term
    interval_jitter row is met with that margin (0.028 to 0.037 % against 0.1 %, ``signoff sim`` of ``jitter``,
    2026-12-23), and its share is taken of the untrimmed code-16 ramp time, which also raises it.
 
-Planted trim-bus fault not caught cleanly (open)
+Planted trim-bus fault not caught cleanly
    With the trim bus reversed in the core, the tester's code 16 is code 1, and the die trimmed from it gives
    467.6 ms at typ (``signoff sim`` of ``model``, 2026-12-23). In the clean-clone CI run on commit fd335be, 22 of
    the fast_hot runs stopped instead, because the production trim rightly refused a die whose TEST period of 253 us
    needs a count above 1023, and one slow_cold run's corner view lost its clock measure. signoff counts a stopped
-   run as no catch, so the fault stands as a listed miss until it is aimed so that every run gives a figure.
+   run as no catch. Two mends followed. A refused die now gives a figure: the bench prints ``trim_refused = 1``,
+   which the trim_accepts row holds to 0, and the interval at the nearest code and count that the tester could
+   write. The lost clock came from the corner view's transient operating point, which settled in a partly started
+   reference (V_TH 0.106 V against 0.268 V, slow_cold, sample 12, 1.08 V), so the clock was high from the start.
+   Every deck of the model bench now sets ``.nodeset`` guesses near the running reference (pbias 0.3 V below VDD,
+   nbias 0.15 V, V_TH 0.3 V). With the fault applied, ``signoff sim`` of ``model`` (2026-12-23) gave a figure in
+   every run and missed the interval row at each corner: 466.4 to 466.8 ms at typ (2 samples), 370.8 to 659.8 ms
+   at slow_cold (6 of 12 samples outside, the rest picked codes that the reversal leaves in place) and 426.6 to
+   427.6 ms at fast_hot (2 samples). Without the fault the same typ samples moved by less than 0.01 ms.
 
 Whole circuit
 -------------

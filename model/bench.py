@@ -50,6 +50,12 @@ rbalance xcore.xcomparator.stage1 balance 1e15
 vbalance balance xcore.xcomparator.mirror dc 0
 """
 
+# Start each operating point near the running reference. From ngspice's own first guess the transient's operating
+# point can land in a partly started state with the threshold near 0.1 V, which puts the clock high from the start.
+NODESET = """\
+.nodeset v(xcore.pbias)={pbias:.3f} v(xcore.xbias.nbias)=0.15 v(xcore.vth)=0.3
+"""
+
 CONTROL = """\
 .control
 option temp = {temp}
@@ -186,7 +192,8 @@ def deck(view, temp, vdd, code, tester, folder, max_step):
             f".include {os.path.join(HERE, '..', 'spice', 'pg_osc_core.spice')}",
             "",
             "vdd vdd 0 dc 1.2",
-            CIRCUIT.format(trim_sources=trim_sources, trim_drivers=trim_drivers, clock_pins=clock_pins)]
+            CIRCUIT.format(trim_sources=trim_sources, trim_drivers=trim_drivers, clock_pins=clock_pins),
+            NODESET.format(pbias=vdd - 0.3)]
     control = CONTROL.format(
         temp=temp, vdd=vdd, code_levels_statics=code_levels(0, vdd), folder=folder, view=view,
         capacitance_runs=capacitance_runs(code, vdd, not tester), tstop="3m",
@@ -359,7 +366,14 @@ def main():
     print(f"test_model_period_us = {period.period(test_blocks) * 1e6:.6g}")
 
     # production trim, once per die
-    code, tc = trim.trim(test_period)
+    refused = 0
+    try:
+        code, tc = trim.trim(test_period)
+    except trim.OutOfReach as refusal:
+        # A refused die is scrapped at test. Its interval at the nearest settings still shows how far out it is.
+        print(f"model: the production trim refuses this die: {refusal}", file=sys.stderr)
+        code, tc, refused = refusal.code, refusal.count, 1
+    print(f"trim_refused = {refused}")
     print(f"target_ms = {trim.TARGET_INTERVAL * 1e3:.5g}")
 
     # the same die at the corner's temperature and supply

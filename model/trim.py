@@ -37,6 +37,16 @@ class TrimError(ValueError):
     """A die that the production trim cannot set"""
 
 
+class OutOfReach(TrimError):
+    """A die whose interval no code and count bring near the target, with the nearest settings the tester could
+    write"""
+
+    def __init__(self, message, count, code=None):
+        super().__init__(message)
+        self.count = count
+        self.code = code
+
+
 def target_interval(cold=DRIFT_COLD, hot=DRIFT_HOT, low=INTERVAL_MIN, high=INTERVAL_MAX):
     """The 37 C interval that leaves the same share of margin to both limits at the ends of the temperature range.
 
@@ -81,12 +91,12 @@ def pick_count(period, target=TARGET_INTERVAL):
     ideal = target / period
     count = max(1, min(COUNT_LAST, round(ideal)))
     if count <= BALANCE_END:
-        raise TrimError(f"a period of {period * 1e6:.2f} us needs {count} counts, which ends the interval inside "
-                        f"the {BALANCE_END}-period balance phase")
+        raise OutOfReach(f"a period of {period * 1e6:.2f} us needs {count} counts, which ends the interval inside "
+                         f"the {BALANCE_END}-period balance phase", BALANCE_END + 1)
     error = abs(count * period - target) / target
     if error > RESOLUTION:
-        raise TrimError(f"a period of {period * 1e6:.2f} us gives {count} counts, {count * period * 1e3:.2f} ms "
-                        f"against {target * 1e3:.2f} ms, which trim and count cannot reach")
+        raise OutOfReach(f"a period of {period * 1e6:.2f} us gives {count} counts, {count * period * 1e3:.2f} ms "
+                         f"against {target * 1e3:.2f} ms, which trim and count cannot reach", count)
     return count
 
 
@@ -94,5 +104,8 @@ def trim(test_period, target=TARGET_INTERVAL):
     """Trim code and terminal count for a TEST period measured at code 16, 37 C and 1.2 V"""
     period = measured_period(test_period)
     code = pick_code(period)
-    count = pick_count(predicted_period(period, code), target)
+    try:
+        count = pick_count(predicted_period(period, code), target)
+    except OutOfReach as refusal:
+        raise OutOfReach(str(refusal), refusal.count, code) from None
     return code, count

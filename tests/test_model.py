@@ -106,6 +106,17 @@ def test_a_period_out_of_reach_fails():
         trim.trim(10e-3)
 
 
+def test_a_refusal_carries_the_nearest_settings():
+    # 250 us at code 16 picks code 31 at 317.6 us, and 1071 counts clip to 1023
+    with pytest.raises(trim.OutOfReach) as refusal:
+        trim.trim(250e-6)
+    assert (refusal.value.code, refusal.value.count) == (31, 1023)
+    # 10 ms picks code 0, and 48 counts rise to the first count past the balance phase
+    with pytest.raises(trim.OutOfReach) as refusal:
+        trim.trim(10e-3)
+    assert (refusal.value.code, refusal.value.count) == (0, 83)
+
+
 @pytest.mark.parametrize("value", [None, "", "5o8.9e-6", float("nan"), float("inf"), -508.93e-6, 0.0, True, []])
 def test_a_missing_or_garbled_measurement_fails(value):
     with pytest.raises(trim.TrimError):
