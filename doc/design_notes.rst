@@ -265,20 +265,29 @@ Jitter estimate high in its largest term
    interval_jitter row is met with that margin (0.028 to 0.037 % against 0.1 %, ``signoff sim`` of ``jitter``,
    2026-12-23), and its share is taken of the untrimmed code-16 ramp time, which also raises it.
 
-Planted trim-bus fault not caught cleanly
+Planted trim-bus fault aimed at the interval row
    With the trim bus reversed in the core, the tester's code 16 is code 1, and the die trimmed from it gives
    467.6 ms at typ (``signoff sim`` of ``model``, 2026-12-23). In the clean-clone CI run on commit fd335be, 22 of
    the fast_hot runs stopped instead, because the production trim rightly refused a die whose TEST period of 253 us
    needs a count above 1023, and one slow_cold run's corner view lost its clock measure. signoff counts a stopped
-   run as no catch. Two mends followed. A refused die now gives a figure: the bench prints ``trim_refused = 1``,
-   which the trim_accepts row holds to 0, and the interval at the nearest code and count that the tester could
-   write. The lost clock came from the corner view's transient operating point, which settled in a partly started
-   reference (V_TH 0.106 V against 0.268 V, slow_cold, sample 12, 1.08 V), so the clock was high from the start.
-   Every deck of the model bench now sets ``.nodeset`` guesses near the running reference (pbias 0.3 V below VDD,
-   nbias 0.15 V, V_TH 0.3 V). With the fault applied, ``signoff sim`` of ``model`` (2026-12-23) gave a figure in
-   every run and missed the interval row at each corner: 466.4 to 466.8 ms at typ (2 samples), 370.8 to 659.8 ms
-   at slow_cold (6 of 12 samples outside, the rest picked codes that the reversal leaves in place) and 426.6 to
-   427.6 ms at fast_hot (2 samples). Without the fault the same typ samples moved by less than 0.01 ms.
+   run as no catch. Both causes were mended. A refused die now gives a figure: the bench prints
+   ``trim_refused = 1``, which the trim_accepts row holds to 0, and the interval at the nearest code and count that
+   the tester could write. The lost clock came from the corner view's transient operating point, which settled in a
+   partly started reference (V_TH 0.106 V against 0.268 V, slow_cold, sample 12, 1.08 V), so the clock was high
+   from the start. Every deck of the model bench now sets ``.nodeset`` guesses near the running reference (pbias
+   0.3 V below VDD, nbias 0.15 V, V_TH 0.3 V), and all 12 slow_cold samples then gave a figure with the fault
+   applied. The interval row still costs 120 model runs, about 20 minutes at the two threads that a fault run
+   gets, so the fault now aims at the agreement row instead (next note).
+
+Model weights the trim bits as drawn
+   The model first took each trim bit's step from its own AC run, which follows any wiring of the array, so a
+   reversed trim bus left the model and the core in agreement. The model now takes code 0 and the whole array
+   (code 31) and weights the bits 1 to 16, as the array is drawn. The swing correction is taken at code 0, and
+   the forced ramp's slope still uses the code in use. The mean unit was 61.2 fF at typ, and the bit steps of the
+   former model were within 1.5 fF of their binary share. ``signoff sim`` of ``model`` and ``agreement``
+   (2026-12-23) gave an interval of 339.05 to 339.09 ms for two typ samples at 1.08 V, against 339.00 to 339.07 ms
+   before, and an agreement of 0.003, 0.076 and 0.079 % at typ, slow_cold and fast_hot. With the trim bus
+   reversed, the agreement row misses by 35.9, 37.0 and 34.3 % at the three corners, in three runs of about 15 s.
 
 Whole circuit
 -------------

@@ -102,11 +102,17 @@ dc vforce $low $high 2m
 wrdata {folder}/{view}_offset.txt v(xcore.ramp) v(xcore.vth) i(vbalance)
 alter rbalance = 1e15
 
-* ramp capacitance at mid-swing, of the code in use or of code 0 and each bit alone
+* ramp capacitance of code 0 and of the whole array at mid-swing, and of code 0 near both ends of the swing
 alter vforce dc = $middle
-{capacitance_runs}
-
-* the code in use near both ends of the swing
+{code_levels_statics}
+ac lin 1 10 10
+let capacitance = -imag(i(vforce)) / (2 * pi * 10)
+echo "capacitance_code0 = $&capacitance"
+{code_levels_full}
+ac lin 1 10 10
+let capacitance = -imag(i(vforce)) / (2 * pi * 10)
+echo "capacitance_full = $&capacitance"
+{code_levels_statics}
 alter vforce dc = $near_low
 ac lin 1 10 10
 let capacitance = -imag(i(vforce)) / (2 * pi * 10)
@@ -115,11 +121,17 @@ alter vforce dc = $near_high
 ac lin 1 10 10
 let capacitance = -imag(i(vforce)) / (2 * pi * 10)
 echo "capacitance_high = $&capacitance"
-set capacitance_high = $&capacitance
+
+* the code in use near the top of the swing, for the forced ramp's slope
+{code_levels}
+ac lin 1 10 10
+let capacitance = -imag(i(vforce)) / (2 * pi * 10)
+echo "capacitance_top = $&capacitance"
+set capacitance_top = $&capacitance
 
 * Force the ramp at its own slope from 15 mV below the threshold up to the clock edge, then let it go, so the
 * reset and everything after it are the free core.
-let slope = $current_top / $capacitance_high
+let slope = $current_top / $capacitance_top
 let approach = $near_high
 let finish = approach + slope
 echo "slope = $&slope"
@@ -169,18 +181,6 @@ def code_levels(code, vdd):
     return "\n".join(f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(period.BITS))
 
 
-def capacitance_runs(code, vdd, bits):
-    runs = []
-    names = [("code0", 0)] + [(f"bit{bit}", 1 << bit) for bit in range(period.BITS)] if bits else [("code", code)]
-    for name, value in names:
-        runs += [code_levels(value, vdd),
-                 "ac lin 1 10 10",
-                 "let capacitance = -imag(i(vforce)) / (2 * pi * 10)",
-                 f'echo "capacitance_{name} = $&capacitance"']
-    runs.append(code_levels(code, vdd))
-    return "\n".join(runs)
-
-
 def deck(view, temp, vdd, code, tester, folder, max_step):
     trim_sources = "\n".join(f"vtrim{bit} level{bit} 0 dc 0" for bit in range(period.BITS))
     trim_drivers = "\n".join(f"xdrive{bit} trim{bit} level{bit} vdd 0 sg13g2_buf_1" for bit in range(period.BITS))
@@ -196,7 +196,7 @@ def deck(view, temp, vdd, code, tester, folder, max_step):
             NODESET.format(pbias=vdd - 0.3)]
     control = CONTROL.format(
         temp=temp, vdd=vdd, code_levels_statics=code_levels(0, vdd), folder=folder, view=view,
-        capacitance_runs=capacitance_runs(code, vdd, not tester), tstop="3m",
+        code_levels_full=code_levels(period.CODES - 1, vdd), code_levels=code_levels(code, vdd), tstop="3m",
         max_step="" if max_step is None else f" 0 {max_step:.3g}",
         settle=f"{SETTLE * 1e6:g}u", tester_period=TESTER_PERIOD if tester else "")
     return "\n".join(head) + "\n" + control
@@ -270,19 +270,16 @@ def blocks(figures, folder, view, code):
     current, threshold, current_bottom = ramp_current(read_rows(os.path.join(folder, f"{view}_current.txt"), 2))
     offset = comparator_offset(read_rows(os.path.join(folder, f"{view}_offset.txt"), 3))
 
-    if "capacitance_code" in figures:
-        trimcap = None
-        middle = number(figures, "capacitance_code")
-    else:
-        code0 = number(figures, "capacitance_code0")
-        steps = tuple(number(figures, f"capacitance_bit{bit}") - code0 for bit in range(period.BITS))
-        trimcap = period.Trimcap(code0=code0, steps=steps)
-        middle = trimcap.capacitance(code)
-    low = number(figures, "capacitance_low")
-    high = number(figures, "capacitance_high")
+    # The array as drawn: code 0 and the whole array's mean unit, with the bits weighted 1 to 16
+    trimcap = period.Trimcap(code0=number(figures, "capacitance_code0"),
+                             unit=(number(figures, "capacitance_full") - number(figures, "capacitance_code0"))
+                             / (period.CODES - 1))
+    middle = trimcap.capacitance(code)
 
-    # Simpson's rule over the swing, as a correction to the mid-swing capacitance that every code shares
-    swing = (low + high - 2 * middle) / 6
+    # Simpson's rule over the swing at code 0, as a correction to the mid-swing capacitance that every code shares
+    low = number(figures, "capacitance_low")
+    swing = (low + number(figures, "capacitance_high") - 2 * trimcap.code0) / 6
+    low += middle - trimcap.code0
 
     slope = number(figures, "slope")
     approach = number(figures, "approach")
@@ -380,8 +377,8 @@ def main():
     figures, _ = run_view("corner", corner_temp, corner_vdd, code, False, folder)
     corner_blocks, trimcap = blocks(figures, folder, "corner", code)
     print_blocks("corner", corner_blocks)
-    for bit, step in enumerate(trimcap.steps):
-        print(f"corner_bit{bit}_ff = {step * 1e15:.5g}")
+    print(f"corner_code0_pf = {trimcap.code0 * 1e12:.6g}")
+    print(f"corner_unit_ff = {trimcap.unit * 1e15:.5g}")
 
     period_s = period.period(corner_blocks)
     print(f"code = {code}")

@@ -14,20 +14,20 @@ LATENCY = 4
 
 @dataclass(frozen=True)
 class Trimcap:
-    """Ramp capacitance at code 0 and the step that each trim bit adds when it is on.
+    """Ramp capacitance at code 0 and the mean capacitance that one unit of the array adds when its cell is on.
 
     At code 0 every cell is off. An off cell's switched plate follows the ramp, so its unit holds no charge and only
     its switch and plate wiring load the ramp; those loads, the base units, the array's ramp wiring and the gates
-    and junctions of the other blocks on the ramp make up code0. Turning bit k on puts its plate on VSS, which adds
-    its 2**k units and removes its off-cell load, and steps[k] is that difference.
+    and junctions of the other blocks on the ramp make up code0. Bit k holds 2**k units, so a code adds code units,
+    each with its share of the switch loads that turning cells on adds and removes.
     """
 
     code0: float
-    steps: tuple
+    unit: float
 
     def capacitance(self, code):
         check_code(code)
-        return self.code0 + sum(step for bit, step in enumerate(self.steps) if code >> bit & 1)
+        return self.code0 + code * self.unit
 
 
 @dataclass(frozen=True)

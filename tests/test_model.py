@@ -42,7 +42,7 @@ def test_current_divides_and_delays_add_once():
 
 
 def test_capacitance_of_each_code():
-    trimcap = period.Trimcap(code0=2.26e-12, steps=(60e-15, 120e-15, 240e-15, 480e-15, 960e-15))
+    trimcap = period.Trimcap(code0=2.26e-12, unit=60e-15)
     assert trimcap.capacitance(0) == pytest.approx(2.26e-12, abs=1e-18)
     assert trimcap.capacitance(5) == pytest.approx(2.56e-12, abs=1e-18)
     assert trimcap.capacitance(16) == pytest.approx(3.22e-12, abs=1e-18)
