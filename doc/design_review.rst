@@ -253,7 +253,7 @@ measured at 0, 37 and 70 C at each process. The table keeps its findings and wha
      - The model took each trim bit's step from its own run, so a trim bus wired in reverse moved the model and the
        core alike and the agreement row stayed met. The production trim refused some such dies outright, which
        left the interval row with no figure.
-     - Major
+     - Serious
      - The model weights the bits 1 to 16 as the array is drawn, from code 0 and the whole array. A die that the
        trim refuses gets its interval at the nearest settings and a flag of its own.
      - ``agreement`` (model_agreement), with a planted fault that reverses the trim bus (model_trim_order);
