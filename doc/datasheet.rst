@@ -247,7 +247,9 @@ The target is the one that leaves the same margin to both ends of the interval r
 340.3 ms is the geometric mean of 300 and 390 ms divided by the product of the period's ratios at 0 C (at most
 1.0944) and at 70 C (at least 0.9232) against 37 C. It lands 372.4 ms at 0 C and 314.2 ms at 70 C. The procedure
 refuses a period that no code and count can bring within 0.5 % of the target, a count of 82 or less, and any
-missing or garbled measurement. The kit's corners move the period from 0.675 to 1.375 of nominal, more than the
+missing or garbled measurement. A refused die is scrapped. The model bench counts every refusal over process,
+supply and mismatch (none in the run above) and still gives such a die's interval at the nearest code and count.
+The kit's corners move the period from 0.675 to 1.375 of nominal, more than the
 trim's -29 % to +27 %, so the terminal count takes up the rest: a die on target uses TC = 670, and a fast die about
 780.
 
@@ -257,8 +259,9 @@ Interval budget
 The model bench applies the production trim once per die and mismatch sample, then computes the interval at the
 corner's temperature and both ends of the core supply from block figures of the same die:
 T = C(code) (V_TH + V_OS) / I_RAMP + t_comparator + t_reset, and the interval TC T. Its block figures come from short
-runs of the extracted core through sign-off (DC sweeps for V_TH, I_RAMP and the comparator's offset, an AC run for
-C(code), and a transient for the comparator and reset times). It agrees with a free-running period of the same
+runs of the extracted core through sign-off (DC sweeps for V_TH, I_RAMP and the comparator's offset, AC runs of
+code 0 and of the whole array, from which C(code) weights the bits 1 to 16 as the array is drawn, and a transient
+for the comparator and reset times). It agrees with a free-running period of the same
 extracted core within the agreement figure above.
 
 .. list-table::
