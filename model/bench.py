@@ -50,6 +50,12 @@ rbalance xcore.xcomparator.stage1 balance 1e15
 vbalance balance xcore.xcomparator.mirror dc 0
 """
 
+CAPACITANCE = """\
+ac lin 1 10 10
+let capacitance = -imag(i(vforce)) / (2 * pi * 10)
+echo "capacitance_{name} = $&capacitance"
+"""
+
 # Start each operating point near the running reference. From ngspice's own first guess the transient's operating
 # point can land in a partly started state with the threshold near 0.1 V, which puts the clock high from the start.
 NODESET = """\
@@ -105,28 +111,18 @@ alter rbalance = 1e15
 * ramp capacitance of code 0 and of the whole array at mid-swing, and of code 0 near both ends of the swing
 alter vforce dc = $middle
 {code_levels_statics}
-ac lin 1 10 10
-let capacitance = -imag(i(vforce)) / (2 * pi * 10)
-echo "capacitance_code0 = $&capacitance"
+{capacitance_code0}
 {code_levels_full}
-ac lin 1 10 10
-let capacitance = -imag(i(vforce)) / (2 * pi * 10)
-echo "capacitance_full = $&capacitance"
+{capacitance_full}
 {code_levels_statics}
 alter vforce dc = $near_low
-ac lin 1 10 10
-let capacitance = -imag(i(vforce)) / (2 * pi * 10)
-echo "capacitance_low = $&capacitance"
+{capacitance_low}
 alter vforce dc = $near_high
-ac lin 1 10 10
-let capacitance = -imag(i(vforce)) / (2 * pi * 10)
-echo "capacitance_high = $&capacitance"
+{capacitance_high}
 
 * the code in use near the top of the swing, for the forced ramp's slope
 {code_levels}
-ac lin 1 10 10
-let capacitance = -imag(i(vforce)) / (2 * pi * 10)
-echo "capacitance_top = $&capacitance"
+{capacitance_top}
 set capacitance_top = $&capacitance
 
 * Force the ramp at its own slope from 15 mV below the threshold up to the clock edge, then let it go, so the
@@ -197,6 +193,7 @@ def deck(view, temp, vdd, code, tester, folder, max_step):
     control = CONTROL.format(
         temp=temp, vdd=vdd, code_levels_statics=code_levels(0, vdd), folder=folder, view=view,
         code_levels_full=code_levels(period.CODES - 1, vdd), code_levels=code_levels(code, vdd), tstop="3m",
+        **{f"capacitance_{name}": CAPACITANCE.format(name=name).rstrip() for name in ("code0", "full", "low", "high", "top")},
         max_step="" if max_step is None else f" 0 {max_step:.3g}",
         settle=f"{SETTLE * 1e6:g}u", tester_period=TESTER_PERIOD if tester else "")
     return "\n".join(head) + "\n" + control
