@@ -38,13 +38,26 @@ let periods = vector(3)
 let index = 0
 
 * Time four periods after 1.5 ms of settling at each supply. The 1.2 V run comes first and sets
-* the stop time of the others.
+* the stop time of the others. It pauses at 2.5 ms, takes a first period from the second and third clock edges
+* and runs on to 1.5 ms and six of those periods, rather than to 8 ms, which served the slowest corner.
 let tstop = 8m
 while index < 3
   let supply = supplies[index]
   alterparam vsup = $&supply
   reset
+  if index = 0
+    stop when time > 2.5m
+  end
   tran 1u $&tstop
+  if index = 0
+    meas tran early_two when v(clk)=0.5 rise=2
+    meas tran early_three when v(clk)=0.5 rise=3
+    let first_end = 1.5m + 6 * (early_three - early_two)
+    delete all
+    stop when time > $&first_end
+    resume
+    delete all
+  end
   meas tran start when v(clk)=0.5 rise=1 td=1.5m
   meas tran stop when v(clk)=0.5 rise=5 td=1.5m
   let periods[index] = (stop - start)/4
