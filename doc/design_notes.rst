@@ -361,6 +361,44 @@ Test-mode window on the balance phase's start
    ``test_mode`` bench's window began, so test_balance_steady read one edge at typ and slow_cold in the clean-clone
    CI run on commit 49f1f7c. The window now starts at the second clock edge after BAL_EN's rise.
 
+Brown-out bench slow at typ
+   In the clean CI the ``brownout`` bench took 1112 s at typ against 329 s at slow_cold and 530 s at fast_hot.
+   Its transient ran with a 5 us output step, which is also ngspice's largest step. Along the ramp, ngspice
+   doubled the step to about 2.5 us, Newton failed to converge there, and the step was retried at an eighth:
+   the accepted steps ran 1.24, 0.31, 0.62, 1.24 us over and over. Each failure costs many iterations (15 to 22
+   a time point at typ, 9 at slow_cold), and at typ they doubled once the balance phase began after power-up.
+   The first 3.6 ms at typ took 108,659 iterations with 5 us, 35,479 with 1 us (34,649 with a 1 us maximum step
+   under a 5 us output step), 99,653 with 2 us and 25,385 with 1.5 us, and 0.5 us was slower than 1 us. The
+   deck now runs ``tran 1u 30m``, which rerun.py still caps at 0.9 and 0.7 of its step on a rerun. 1.5 us
+   stopped on the NaN at slow_cold at 28.57 ms and needed a rerun, so it is not used. The run also went on to
+   30 ms whatever the period, 20 periods past its 38-period window at typ and 55 at fast_hot, with no event
+   and nothing that the rows need there; it now stops at the window's end.
+   ``signoff sim ... brownout`` on the extracted core, CPU of one thread (2026-12-23, before on 1a90cf7 in
+   build/signoff/brownout_CORNER, after in brownout_new_CORNER): typ 1022 s to 253 s, slow_cold 296 s to
+   351 s, fast_hot 485 s to 110 s, 1803 s to 714 s in all; the whole typ run took 1,018,572 iterations before
+   and 231,708 after. Every row and figure is unchanged at every corner (pulse_before 1, dip_pulses 0,
+   reset_seen 1 with all three resets at 0 V, overlap_ns 0, no rerun), and the clock edges moved by at most
+   0.3 us, 0.013 % (edge_two 540.82 to 540.86 us and edge_four 1558.5 to 1558.6 us at typ, edge_four 2307.5
+   to 2307.8 us at slow_cold, 1313.0 to 1313.1 us at fast_hot). slow_cold costs more: it had fewer failed
+   steps at 5 us, and now takes 40,486 accepted steps against 20,824 (335,592 iterations against 287,644); the
+   segment after the dip during the pulse took 84,000 iterations against 35,000. These runs shared the machine
+   with other work, so the seconds carry a few tens of percent of noise; the iteration counts do not.
+
+   ``brownout_level`` keeps its 1 us step. With 5 us a run took half the time and its levels moved by less than
+   0.1 mV, but 6 of 20 samples at slow_cold stopped on the NaN at 2.6 ms, in the recovery from the 0.2 V
+   dip. With 2 us a run took about a fifth less and every sample ran at every corner, the levels within
+   0.02 mV, but typ sample 14 then held its flip-flops through the 0.125 V dip that lost them at 1 us, and its
+   margin rose from 0.679 to 0.704 V (``signoff sim ... brownout_level --samples 20``, 2026-12-23). The retention
+   at the deepest dips rests on where the steps fall, so the step stays as it was.
+
+   The ``osc_supply`` bench ran its first, 1.2 V transient to 8 ms, which only the slowest corner needs, and
+   the other two to 1.5 ms and 5.5 of its periods. The first run now pauses at 2.5 ms, takes a first period
+   from the second and third clock edges and runs on to 1.5 ms and six of those periods, which holds the fifth
+   timed edge at every corner. ``signoff sim ... osc_supply`` (2026-12-23, the deck of 1a90cf7 against this
+   one): typ 259 s to 211 s, slow_cold 306 s to 285 s, fast_hot 265 s to 179 s, 830 s to 675 s in all;
+   period_change_pct 0.77545, 0.932 and 0.66301 % before and after (0.66302 % at fast_hot), and period_us
+   508.93, 755.36 and 322.69 at typ, slow_cold and fast_hot, both times.
+
 KLayout PCells racing on one temporary file
    The kit's PCell library writes preprocessed code to ``bondpad_code_pre.py`` in the temporary folder and deletes
    it after loading. Sign-off builds its fault copies side by side, and in the clean-clone CI run on commit fd335be
