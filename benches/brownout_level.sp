@@ -62,7 +62,21 @@ xload_zero load_zero q_zero vdd_logic 0 sg13g2_inv_1
 
 .control
 save v(vdd_bias) v(ready) v(xdut.vdd_low) v(vdd_logic) v(q_one) v(q_zero)
+* Run past the last state check (3.49 ms); if the flag has not cleared on the way up by then, run on until it is
+* below 0.25 V, under half of any supply where it can clear, and 20 us more, rather than to 4.8 ms.
+stop when time > 3.5m
 tran 1u 4.8m
+let flag_now = v(xdut.vdd_low)[length(time) - 1]
+let supply_end = v(vdd_bias)[length(time) - 1]
+delete all
+if flag_now gt (0.5 * supply_end)
+  stop when v(xdut.vdd_low) < 0.25
+  resume
+  let t_cleared = time[length(time) - 1] + 20u
+  delete all
+  stop when time > $&t_cleared
+  resume
+end
 
 * READY at half its supply on the way down; on the way up the comparator's output, since READY then waits for
 * its delay capacitor

@@ -389,7 +389,14 @@ Brown-out bench slow at typ
    dip. With 2 us a run took about a fifth less and every sample ran at every corner, the levels within
    0.02 mV, but typ sample 14 then held its flip-flops through the 0.125 V dip that lost them at 1 us, and its
    margin rose from 0.679 to 0.704 V (``signoff sim ... brownout_level --samples 20``, 2026-12-23). The retention
-   at the deepest dips rests on where the steps fall, so the step stays as it was.
+   at the deepest dips rests on where the steps fall, so the step stays as it was. The run went on to 4.8 ms,
+   though the last state check is at 3.49 ms and the flag clears on the way up at 3.23 to 4.61 ms. It now
+   pauses at 3.5 ms and, unless the flag has cleared by then, runs on until the flag is below 0.25 V and 20 us
+   more: to about 3.83 ms at typ, 4.64 ms at slow_cold and 3.5 ms at fast_hot. With 20 samples at each corner,
+   both decks run side by side on a loaded machine (build/signoff/bl20_before2_CORNER and bl20_stop_CORNER,
+   2026-12-23), CPU went from 398 to 337 s at typ, 405 to 396 s at slow_cold and 391 to 321 s at fast_hot, and
+   every sample gave the same level, margin and held dips (level 0.80821 to 0.82934, 0.99922 to 1.01984 and
+   0.63505 to 0.65620 V; margin 0.65821 to 0.72818, 0.89922 to 0.91985 and 0.46005 to 0.50511 V).
 
    The ``osc_supply`` bench ran its first, 1.2 V transient to 8 ms, which only the slowest corner needs, and
    the other two to 1.5 ms and 5.5 of its periods. The first run now pauses at 2.5 ms, takes a first period
