@@ -49,10 +49,11 @@ xclock_pin15 pin15 clk vdd 0 sg13g2_inv_1
 cwire_clk clk 0 20f
 
 * step pacing at the clock edges
-.include pace_clock.inc
+.include pace_trim.inc
 
 * A second sentinel paces the steps for 5 us from the time held by vmark, which the control section sets at the
-* clock edge before each code change.
+* clock edge before each code change. It keeps its 10 MHz sine, because its window starts on a clock edge: at
+* 2.5 MHz, sample 3 stopped on the NaN 1 us after the edge that ends code 0.
 vmark mark 0 -1
 bpace_event pace_event 0 v = max(min(min((time - v(mark))*1e6, (v(mark) + 5e-6 - time)*1e6), 1), 0) * sin(6.2832e7*time)
 cpace_event pace_event 0 1p
@@ -60,9 +61,10 @@ cpace_event pace_event 0 1p
 .control
 save v(clk) v(vdd)
 
-* Settle for 0.6 ms at code 16, then stop at the next clock edge.
+* Settle for 0.6 ms at code 16, then stop at the next clock edge. The 2 us output step is also the maximum step,
+* as in the trim bench.
 stop when time > 0.6m
-tran 1u 6m
+tran 2u 6m
 let supply = v(vdd)[length(time) - 1]
 let clock_high = 0.5 * supply
 let clock_low = 0.2 * supply

@@ -199,6 +199,42 @@ First period after a code change
    After a trim change the first period is up to 0.1 % off while the switched plates settle, so the trim benches
    time the second period after each change.
 
+Trim bench the longest job of the spec stage
+   In the last clean CI run ``trim`` took 1177 s at typ, 916 s at slow_cold and 591 s at fast_hot, and at typ the
+   first attempt stopped on the NaN at 18.76 ms (code 19), so that ``rerun.py`` ran the whole deck again. A scratch
+   copy of the deck over its first three codes at typ (ngspice's rusage, 2026-12-23) spent 68 s on 24,864 time
+   points, 27 % of them rejected. About 1,450 steps of 32 ns in each period fell in the 1 MHz pace window, the 47 us
+   from the ramp's approach to the threshold to the end of the slow node's recharge, against about 330 steps of 1 us
+   on the ramp, and each 5 us code-change window took about 1,000 steps at 10 MHz. The circuit needs less:
+
+   - Through the comparator's approach and decision (the ramp term) a 250 kHz sine holds the comparator delay within
+     2 ns of the 1 MHz pacing.
+   - Through the reset and the recharge that times it (the slow-node term) the steps must stay short. With 250 kHz
+     there as well (a first full try at all three corners), the reset lasted up to 0.35 us less in 5 of 32 periods at
+     typ and code 31 read 646.13 against 646.51 us, so this window keeps 500 kHz. Over the first 14 codes at typ its
+     periods follow a run with 1 MHz in both windows within 15 ns.
+   - The code-change window of ``trim`` lies on the ramp, away from every edge, and 2.5 MHz there moves no period.
+   - The linear ramp between the windows takes the 2 us output step as its maximum step (ngspice's default, which
+     ``rerun.py`` scales after a stop).
+
+   ``benches/pace_trim.inc`` holds the two windows, each on a node of its own that loads nothing. The circuit, the
+   corners, the codes, the waits and the timed edges are unchanged. Before, on commit 1a90cf7 (``signoff sim
+   signoff/paceguard.toml trim --corner C`` at each corner in turn, 2026-12-23, CPU as user time of the whole
+   command): typ 1083 s with one rerun, -28.969 %, +27.033 %, step 1.8745 %; slow_cold 829 s, no rerun, -29.316 %,
+   +27.251 %, 1.9185 %; fast_hot 594 s, no rerun, -28.372 %, +26.465 %, 1.8299 %. After, the same runs of this
+   change, the three corners side by side with six to ten other simulations on the 8 cores: typ 336 s, no rerun,
+   -28.966 %, +27.037 %, 1.8725 %; slow_cold 413 s, no rerun, -29.314 %, +27.260 %, 1.9172 %; fast_hot 280 s, no
+   rerun, -28.369 %, +26.469 %, 1.8289 %; monotonic at every corner. Each period is within 0.08 us (0.009 %) of the
+   run before.
+
+   ``trim_mismatch`` takes the same windows and the 2 us step. Its code-change window starts on a clock edge, and at
+   2.5 MHz sample 3 stopped on the NaN 1 us after the edge that ends code 0, so that window keeps 10 MHz. Samples 1
+   to 3 (``signoff sim ... trim_mismatch --samples 3``) then ran with no rerun in 186 s against 295 s on commit
+   1a90cf7, and their figures moved by at most 0.002 points. All 20 samples took 1299 s against 1760 s (``signoff sim
+   ... trim_mismatch --corner typ -j 4`` on each tree, sharing the cores with other runs), with every extreme within
+   0.002 points of the run before, but sample 8 stopped on the NaN at a clock edge of code 31 and needed one rerun,
+   where the run before had none. Stops move with any change of the step history, as under Whole circuit.
+
 Comparator kicks the threshold node
    When the comparator switches, the threshold node (a 29.7 MOhm string) moves by 4 to 6 mV for a few
    microseconds (measured before the comparator's resizing, not since). The ``offset`` bench therefore sweeps its
