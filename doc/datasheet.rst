@@ -89,7 +89,7 @@ crossings record.
 Electrical characteristics
 --------------------------
 
-The figures come from the sign-off run of the clean-clone CI run of 2026-12-23 on commit 49f1f7c at the three sign-off corners, with 20 fixed-seed mismatch samples where
+The figures come from the sign-off run of the clean-clone CI run of 2026-12-23 on commit d7a5ccf at the three sign-off corners, with 20 fixed-seed mismatch samples where
 a row names them. Min and max are over the corners (and samples), typ is the typ corner. "Extracted" means the
 oscillator core's leaf cells from their drawn layouts, "schematic" the output stage and the kit's cells, and
 "model" the period model fed by block figures of the extracted core.
@@ -106,13 +106,13 @@ oscillator core's leaf cells from their drawn layouts, "schematic" the output st
      - Source and conditions
    * - Refractory interval after trim
      - 310.6
-     - 338.7 to 342.1
+     - 338.7 to 342.2
      - 374.1
      - ms
      - model, 1.08 and 1.32 V, 20 samples a corner; limit 300 to 390
    * - Shortest pulse spacing, (TC + 4) periods
      - 312.3
-     - 340.7 to 344.2
+     - 340.7 to 344.3
      - 376.3
      - ms
      - model, as above
@@ -141,9 +141,9 @@ oscillator core's leaf cells from their drawn layouts, "schematic" the output st
      -
      - extracted, 1.2 V; limit 0.91
    * - Trim range, code 0 and code 31 against code 16
-     - -29.32, +26.47
-     - -28.97, +27.03
-     - -28.37, +27.25
+     - -29.31, +26.47
+     - -28.97, +27.04
+     - -28.37, +27.26
      - %
      - extracted; monotonic at every corner
    * - Largest trim step, as a share of the code-16 period
@@ -165,9 +165,9 @@ oscillator core's leaf cells from their drawn layouts, "schematic" the output st
      - mV
      - extracted, 20 samples at typ; limit 3
    * - Model period against the extracted core
-     - 0.033
-     - 0.047
-     - 0.120
+     - 0.003
+     - 0.003
+     - 0.079
      - %
      - model and extracted, code 16, 1.2 V; limit 2
    * - Interval jitter over 670 periods (estimate)
@@ -277,26 +277,26 @@ extracted core within the agreement figure above.
    * - typ
      - 14 to 17
      - 661 to 673
-     - 503.9 to 517.0
+     - 503.7 to 516.8
      - 18.0 to 22.3
      - 8.5 to 11.4
-     - 338.7 to 342.1
+     - 338.7 to 342.2
    * - slow_cold
      - 0 to 2
      - 660 to 675
-     - 543.2 to 565.1
+     - 543.6 to 565.1
      - 20.9 to 27.4
      - 15.5 to 20.6
-     - 365.6 to 374.1
+     - 365.9 to 374.1
    * - fast_hot
      - 31
      - 733 to 781
-     - 401.0 to 425.9
+     - 400.9 to 425.9
      - 13.8 to 16.3
      - 5.1 to 6.6
-     - 310.6 to 314.8
+     - 310.6 to 314.7
 
-The ranges are over 20 mismatch samples and both ends of the core supply (the sign-off run of the clean-clone CI run of 2026-12-23 on commit 49f1f7c). The largest term is
+The ranges are over 20 mismatch samples and both ends of the core supply (the sign-off run of the clean-clone CI run of 2026-12-23 on commit d7a5ccf). The largest term is
 the temperature coefficient of rhigh with the delay terms: a die trimmed at 37 C runs 9.4 % long at 0 C and 7.7 %
 short at 70 C. The core supply adds about 1 % from end to end, and trim and count resolution leave under 0.5 %.
 The delay terms (comparator and reset) are about 6 % of the period at typ and 37 C, three times what the plan

@@ -24,12 +24,12 @@ capacitor, so one TEST measurement per die sets the trim code and the terminal c
 
 The [datasheet](doc/datasheet.rst) gives the characteristics, the production trim and the interval budget. The
 tables below are spec/table.md of `signoff run signoff/paceguard.toml` and `signoff run signoff/pg_osc_core.toml`
-in the clean-clone CI run of 2026-12-23 on commit 49f1f7c, at the three corners (typ, slow_cold, fast_hot), with an
-empty HOME. `pg_osc_core` ended `SIGNOFF PASS`. In `paceguard` every row was met except test_balance_steady, whose
-window the balance phase's new start had moved onto BAL_EN's rise; the next commit times the window from that rise
-(met at typ and slow_cold in `signoff sim`), and CI was stopped during its faults stage. The clean-clone CI run on
-fd335be then met all 41 rows of `paceguard`, and failed in its faults stage on two planted faults: a KLayout
-temporary-file race in one fault copy's build, mended in the Makefile, and the trim-bus fault, now a listed miss. The oscillator core's four
+in the clean-clone CI run of 2026-12-23 on commit d7a5ccf, at the three corners (typ, slow_cold, fast_hot), with an
+empty HOME. The whole of `.ci/run` took 22 minutes. `pg_osc_core` ended `SIGNOFF PASS`, its planted layout fault
+caught. `paceguard` ended `SIGNOFF OPEN`: every row was met except the stretch row, which is printed as missed at
+slow_cold, and three of its four planted faults were caught (the reversed trim bus, the start-up drain slip and the
+kept request). The fourth, the start-up capacitor on VDD, moves no row and stands in `signoff/pending` as a listed
+miss. The oscillator core's four
 leaf cells are simulated from their extracted layouts, and the level shifter, the switches and the kit's cells from
 their schematics (signoff labels every such row "on the schematic"). The whole-circuit benches run the logic as its
 synthesised gate netlist in Icarus, and the idle current adds the leakage of its transistor netlist held in reset.
@@ -38,32 +38,33 @@ item with its best figure and the run behind it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Refractory interval after trim, both ends of the core supply, with mismatch (model) | at least 300, at most 390 | 310.63 | ms | fast_hot vdd=1.08 sample 10 | 310.63 | 374.08 | met |
-| Refractory interval after trim, stretch target (model) | at least 310, at most 360 | 374.08 | ms | slow_cold vdd=1.32 sample 10 | 310.63 | 374.08 | missed (stretch) |
+| Refractory interval after trim, both ends of the core supply, with mismatch (model) | at least 300, at most 390 | 310.56 | ms | fast_hot vdd=1.08 sample 10 | 310.56 | 374.07 | met |
+| Refractory interval after trim, stretch target (model) | at least 310, at most 360 | 374.07 | ms | slow_cold vdd=1.32 sample 10 | 310.56 | 374.07 | missed (stretch) |
 | Pulses after a request inside the interval, terminal count 8, whole circuit on transistors | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Pulses after a request past the interval, terminal count 8, whole circuit on transistors | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
 | Pulses after a request inside the interval, terminal count 8, every corner | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Pulses after a request past the interval, terminal count 8, every corner | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
-| Oscillator period change from 1.08 V to 1.32 V core supply, as a share of the period at 1.2 V (extracted core) | at most 2 | 0.932 | % | slow_cold | 0.66301 | 0.932 | met |
+| Oscillator period change from 1.08 V to 1.32 V core supply, as a share of the period at 1.2 V (extracted core) | at most 2 | 0.932 | % | slow_cold | 0.66302 | 0.932 | met |
 | Reference current at 90% of its final value, from the start of a 100 us core supply ramp | at most 1000 | 493.31 | us | slow_cold | 161.03 | 493.31 | met on the schematic |
 | Largest magnitude of the self-biased reference's loop gain over frequency, at its operating point | at most 0.8 | 0.31475 |  | typ | 0.30112 | 0.31475 | met on the schematic |
 | Leading-edge electrode amplitude as a share of the stimulus supply, into the bench load | at least 95 | 97.86 | % | slow_cold | 97.86 | 98.617 | met on the schematic |
 | Core supply current with no request, averaged over whole oscillator periods of a transient | at most 100 | 65.256 | nA | typ | 65.256 | 65.256 | met on the schematic |
-| Largest difference between the model's oscillator period and the extracted core's, as a share of the core's | at most 2 | 0.1196 | % | slow_cold | 0.03349 | 0.1196 | met |
+| Largest difference between the model's oscillator period and the extracted core's, as a share of the core's | at most 2 | 0.0787 | % | fast_hot | 0.003244 | 0.0787 | met |
 | Failed checks of the self-checking logic bench against its reference model | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met |
 | Output bits still unknown after reset in Icarus | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met |
 | Worst setup slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 999.65 | ns | typ | 999.65 | 999.65 | met |
 | Worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 0.1182 | ns | typ | 0.1182 | 0.1182 | met |
 | Violations left in the routed logic by the flow's router and DRC | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met |
-| Period on the BALANCE pin with TEST high against the oscillator's own, whole circuit | at most 0.1 | 0 | % | typ | 0 | 0 | met on the schematic |
-| Edges of the balance switch's enable over four clock periods of the balance phase with TEST high, whole circuit | at least 0, at most 0 | 1 |  | typ | 0 | 1 | missed on the schematic |
+| Dies that the production trim refuses, over process, supply and mismatch (model) | at most 0 | 0 |  | typ vdd=1.08 sample 1 | 0 | 0 | met |
+| Period on the BALANCE pin with TEST high against the oscillator's own, whole circuit | at most 0.1 | 3.3267e-05 | % | slow_cold | 0 | 3.3267e-05 | met on the schematic |
+| Edges of the balance switch's enable over four clock periods of the balance phase with TEST high, whole circuit | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Edges of the pass switch over the same periods with TEST high and no request, whole circuit | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Oscillator period at 0 C over the period at 37 C, code 16, 1.2 V, at the corner's process | at most 1.1 | 1.0944 |  | slow_cold | 1.0925 | 1.0944 | met |
 | Oscillator period at 70 C over the period at 37 C, code 16, 1.2 V, at the corner's process | at least 0.91 | 0.92318 |  | fast_hot | 0.92318 | 0.92536 | met |
 | Interval jitter over 670 periods as a share of the interval, an estimate from .noise at the comparator's trip point (model) | at most 0.1 | 0.03655 | % | slow_cold | 0.02815 | 0.03655 | met |
-| Period at code 0 against code 16 | at most -25 | -28.372 | % | fast_hot | -29.316 | -28.372 | met |
-| Period at code 31 against code 16 | at least 25 | 26.465 | % | fast_hot | 26.465 | 27.251 | met |
-| Largest step between neighbouring codes, as a share of the code-16 period | at most 2 | 1.9185 | % | slow_cold | 1.8299 | 1.9185 | met |
+| Period at code 0 against code 16 | at most -25 | -28.369 | % | fast_hot | -29.314 | -28.369 | met |
+| Period at code 31 against code 16 | at least 25 | 26.468 | % | fast_hot | 26.468 | 27.26 | met |
+| Largest step between neighbouring codes, as a share of the code-16 period | at most 2 | 1.9172 | % | slow_cold | 1.8289 | 1.9172 | met |
 | 1 when the period rises with every code step | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met |
 | Pulses before the first request, from power-up | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Pulses after the first request, made once the interval has passed | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
@@ -77,9 +78,9 @@ item with its best figure and the run behind it.
 | Brown-out level above the lowest supply dip through which two flip-flops keep a 1 and a 0, with mismatch | at least 0.05 | 0.46005 | V | fast_hot sample 11 | 0.46005 | 0.91985 | met on the schematic |
 | Comparator input offset at a 0.3 V common mode, standard deviation over mismatch samples | at most 3 | 2.2866 | mV | typ, sigma of 20 samples | 2.2866 | 2.2866 | met |
 | Oscillator period at code 16, standard deviation over mean of mismatch samples | at most 0.05 | 0.014389 |  | typ, sigma/mean of 20 samples | 0.014389 | 0.014389 | met |
-| Period step from code 15 to 16, the largest bit change, as a share of the code-16 period, with mismatch | at most 2 | 1.8963 | % | typ sample 10 | 1.817 | 1.8963 | met |
-| Period at code 0 against code 16, with mismatch | at most -25 | -28.893 | % | typ sample 4 | -29.076 | -28.893 | met |
-| Period at code 31 against code 16, with mismatch | at least 25 | 26.988 | % | typ sample 3 | 26.988 | 27.176 | met |
+| Period step from code 15 to 16, the largest bit change, as a share of the code-16 period, with mismatch | at most 2 | 1.8961 | % | typ sample 10 | 1.8173 | 1.8961 | met |
+| Period at code 0 against code 16, with mismatch | at most -25 | -28.893 | % | typ sample 4 | -29.074 | -28.893 | met |
+| Period at code 31 against code 16, with mismatch | at least 25 | 26.989 | % | typ sample 3 | 26.989 | 27.178 | met |
 
 The drawn core alone:
 
