@@ -43,9 +43,9 @@ save v(xdut.clk) v(electrode) v(xdut.gate) v(xdut.bal_en) v(xdut.xlogic.reset_n)
 * Run past the fourth clock edge, then place the request and the dips in periods measured in this run: a request
 * at 13.5 periods after the first clock edge starts a pulse, and the dips fall during that pulse (17.5 periods),
 * during the balance phase after it (23.5) and while idle (29.5). 38 periods fit in 30 ms at every corner.
-* The 1 us output step is also the largest time step. With 5 us, steps of about 2.5 us along the ramp failed to
-* converge, each after many Newton iterations, and were retried at an eighth, and the first 3.6 ms at typ took three
-* times the iterations (design notes, "Brown-out bench slow at typ").
+* Keep the output step, which is also the largest step, at 1 us. With 5 us, steps of about 2.5 us along the ramp
+* failed Newton after many iterations and were retried at an eighth, which tripled the iterations of the first
+* 3.6 ms at typ (design notes, "Brown-out bench slow at typ").
 stop when time > 3m
 tran 1u 30m
 let half_core = vecmax(v(vdd)) / 2
@@ -81,8 +81,8 @@ while k < length(event_times)
   let k = k + 1
 end
 
-* Run on to the end of the 38-period window, which holds the terminal count of 8 after the idle dip, rather than
-* to 30 ms: typ ran 20 periods and fast_hot 55 past the window, a third and three fifths of their runs.
+* Stop at the end of the 38-period window, which holds the terminal count of 8 after the idle dip. The 30 ms of
+* the transient is only a bound, and typ and fast_hot would idle 20 and 55 periods past the window.
 let window_end = edge_one + 38 * period
 delete all
 stop when time > $&window_end

@@ -62,8 +62,8 @@ xload_zero load_zero q_zero vdd_logic 0 sg13g2_inv_1
 
 .control
 save v(vdd_bias) v(ready) v(xdut.vdd_low) v(vdd_logic) v(q_one) v(q_zero)
-* Run past the last state check (3.49 ms); if the flag has not cleared on the way up by then, run on until it is
-* below 0.25 V, under half of any supply where it can clear, and 20 us more, rather than to 4.8 ms.
+* Pause just past the last state check (3.49 ms). If the flag has not cleared on the way up by then, run on until
+* it is below 0.25 V, which is under half of any supply at which it can clear, and 20 us more.
 stop when time > 3.5m
 tran 1u 4.8m
 let flag_now = v(xdut.vdd_low)[length(time) - 1]

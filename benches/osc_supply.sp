@@ -38,8 +38,8 @@ let periods = vector(3)
 let index = 0
 
 * Time four periods after 1.5 ms of settling at each supply. The 1.2 V run comes first and sets
-* the stop time of the others. It pauses at 2.5 ms, takes a first period from the second and third clock edges
-* and runs on to 1.5 ms and six of those periods, rather than to 8 ms, which served the slowest corner.
+* the stop time of the others. It pauses at 2.5 ms to take a first period from the second and third clock edges,
+* then runs on to 1.5 ms plus six of those periods. Its 8 ms stop is only a bound.
 let tstop = 8m
 while index < 3
   let supply = supplies[index]

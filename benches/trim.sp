@@ -49,8 +49,8 @@ cwire_clk clk 0 20f
 * step pacing at the clock edges
 .include pace_trim.inc
 
-* Pace the steps for 5 us from the time held by vmark, which the control section sets 1 us before each code
-* change, with a 2.5 MHz sine (10 MHz cost a quarter of the run and moved no period).
+* Pace the steps at 2.5 MHz for 5 us from the time held by vmark, which the control section sets 1 us before
+* each code change. This window lies on the ramp, away from every edge, so a faster sine only costs run time.
 vmark mark 0 -1
 bpace_event pace_event 0 v = max(min(min((time - v(mark))*1e6, (v(mark) + 5e-6 - time)*1e6), 1), 0) * sin(1.5708e7*time)
 cpace_event pace_event 0 1p
@@ -63,8 +63,8 @@ let code = 0
 
 * Run the codes in one transient. Each code is timed from the first to the second clock edge after its change,
 * and the next code follows a quarter period after that second edge. The reference settles for 1 ms at code 0.
-* The output step is also the maximum step, and 2 us is enough on the linear ramp between the pace windows. The
-* rerun after a stop scales it.
+* The 2 us output step is also the maximum step, which is enough on the linear ramp between the pace windows.
+* rerun.py scales it after a stop.
 let tstop = 1m + 32 * 4 * 1.5m
 stop when time > 0.99m
 tran 2u $&tstop

@@ -52,8 +52,8 @@ cwire_clk clk 0 20f
 .include pace_trim.inc
 
 * A second sentinel paces the steps for 5 us from the time held by vmark, which the control section sets at the
-* clock edge before each code change. It keeps its 10 MHz sine, because its window starts on a clock edge: at
-* 2.5 MHz, sample 3 stopped on the NaN 1 us after the edge that ends code 0.
+* clock edge before each code change. Keep its sine at 10 MHz, because the window starts on a clock edge. At
+* 2.5 MHz sample 3 stopped on a NaN 1 us after the edge that ends code 0 (design notes, "Trim bench slow").
 vmark mark 0 -1
 bpace_event pace_event 0 v = max(min(min((time - v(mark))*1e6, (v(mark) + 5e-6 - time)*1e6), 1), 0) * sin(6.2832e7*time)
 cpace_event pace_event 0 1p

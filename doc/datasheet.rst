@@ -89,10 +89,10 @@ crossings record.
 Electrical characteristics
 --------------------------
 
-The figures come from the sign-off run of the clean-clone CI run of 2026-12-23 on commit d7a5ccf at the three sign-off corners, with 20 fixed-seed mismatch samples where
-a row names them. Min and max are over the corners (and samples), typ is the typ corner. "Extracted" means the
-oscillator core's leaf cells from their drawn layouts, "schematic" the output stage and the kit's cells, and
-"model" the period model fed by block figures of the extracted core.
+The figures come from the clean-clone CI run of 2026-12-23 on commit d7a5ccf at the three sign-off corners, with 20
+fixed-seed mismatch samples where a row names them. Min and max are over the corners (and samples), typ is the typ
+corner. "Extracted" means the oscillator core's leaf cells from their drawn layouts, "schematic" the output stage
+and the kit's cells, and "model" the period model fed by block figures of the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -243,15 +243,14 @@ You trim each die once, at 37 C and 1.2 V, with TRIM at 16:
 3. Pick the terminal count that brings TC times the predicted period nearest the target of 340.3 ms.
 4. Set TEST back to 0.
 
-The target is the one that leaves the same margin to both ends of the interval row at the worst drift figures:
-340.3 ms is the geometric mean of 300 and 390 ms divided by the product of the period's ratios at 0 C (at most
-1.0944) and at 70 C (at least 0.9232) against 37 C. It lands 372.4 ms at 0 C and 314.2 ms at 70 C. The procedure
-refuses a period that no code and count can bring within 0.5 % of the target, a count of 82 or less, and any
-missing or garbled measurement. A refused die is scrapped. The model bench counts every refusal over process,
-supply and mismatch (none in the run above) and still gives such a die's interval at the nearest code and count.
-The kit's corners move the period from 0.675 to 1.375 of nominal, more than the
-trim's -29 % to +27 %, so the terminal count takes up the rest: a die on target uses TC = 670, and a fast die about
-780.
+The target is the one that leaves the same margin to both ends of the interval row at the worst drift figures: 340.3
+ms is the geometric mean of 300 and 390 ms divided by the product of the period's ratios at 0 C (at most 1.0944) and
+at 70 C (at least 0.9232) against 37 C. It lands 372.4 ms at 0 C and 314.2 ms at 70 C. The procedure refuses a
+period that no code and count can bring within 0.5 % of the target, a count of 82 or less, and any missing or
+garbled measurement, and you should scrap a refused die. The model bench counts every refusal over process, supply
+and mismatch (none in the clean-clone CI run on commit d7a5ccf) and still gives such a die's interval at the nearest
+code and count. The kit's corners move the period from 0.675 to 1.375 of nominal, more than the trim's -29 % to +27
+%, so the terminal count takes up the rest: a die on target uses TC = 670, and a fast die about 780.
 
 Interval budget
 ---------------
@@ -259,10 +258,10 @@ Interval budget
 The model bench applies the production trim once per die and mismatch sample, then computes the interval at the
 corner's temperature and both ends of the core supply from block figures of the same die:
 T = C(code) (V_TH + V_OS) / I_RAMP + t_comparator + t_reset, and the interval TC T. Its block figures come from short
-runs of the extracted core through sign-off (DC sweeps for V_TH, I_RAMP and the comparator's offset, AC runs of
-code 0 and of the whole array, from which C(code) weights the bits 1 to 16 as the array is drawn, and a transient
-for the comparator and reset times). It agrees with a free-running period of the same
-extracted core within the agreement figure above.
+runs of the extracted core through sign-off: DC sweeps for V_TH, I_RAMP and the comparator's offset, AC runs at
+code 0 and code 31, and a transient for the comparator and reset times. C(code) weights the bits 1 to 16 between
+the two AC figures, as the array is drawn. The model agrees with a free-running period of the same extracted core
+within the agreement figure above.
 
 .. list-table::
    :header-rows: 1
@@ -296,14 +295,14 @@ extracted core within the agreement figure above.
      - 5.1 to 6.6
      - 310.6 to 314.7
 
-The ranges are over 20 mismatch samples and both ends of the core supply (the sign-off run of the clean-clone CI run of 2026-12-23 on commit d7a5ccf). The largest term is
-the temperature coefficient of rhigh with the delay terms: a die trimmed at 37 C runs 9.4 % long at 0 C and 7.7 %
-short at 70 C. The core supply adds about 1 % from end to end, and trim and count resolution leave under 0.5 %.
-The delay terms (comparator and reset) are about 6 % of the period at typ and 37 C, three times what the plan
-allowed, and the drift rows still hold with them. The jitter is an estimate from .noise at the comparator's trip
-point, summed over 670 periods with the reference's low-frequency noise taken as common to every period: 102 us
-at typ, 0.032 % of the interval. It counts the ramp current's noise as if sampled, which overstates its largest term
-by about 7.
+The ranges are over 20 mismatch samples and both ends of the core supply (clean-clone CI run of 2026-12-23 on commit
+d7a5ccf). The largest term is the temperature coefficient of rhigh with the delay terms: a die trimmed at 37 C runs
+9.4 % long at 0 C and 7.7 % short at 70 C. The core supply adds about 1 % from end to end, and trim and count
+resolution leave under 0.5 %. The delay terms (comparator and reset) are about 6 % of the period at typ and 37 C,
+three times what the plan allowed, and the drift rows still hold with them. The jitter is an estimate from .noise at
+the comparator's trip point, summed over 670 periods with the reference's low-frequency noise taken as common to
+every period: 102 us at typ, 0.032 % of the interval. It counts the ramp current's noise as if sampled, which
+overstates its largest term by about 7.
 
 The interval lies within 300 to 390 ms at every corner and sample. The stretch target of 310 to 360 ms is met at
 typ and fast_hot and missed at slow_cold.

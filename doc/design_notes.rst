@@ -94,6 +94,37 @@ Start-up fault lost with the drawing
    The ``startup`` bench now reports the whole run, 1200 us, as the settling time when the final ramp current is
    below 0.25 nA, a fifth of the smallest ramp current of any corner (1.25 nA at slow_cold).
 
+Brown-out level bench ran to 4.8 ms
+   The ``brownout_level`` run went on to 4.8 ms, though the last state check is at 3.49 ms and the flag clears on
+   the way up at 3.23 to 4.61 ms. It now pauses at 3.5 ms and, unless the flag has cleared by then, runs on until
+   the flag is below 0.25 V and 20 us more. That ends it at about 3.83 ms at typ, 4.64 ms at slow_cold and 3.5 ms
+   at fast_hot. With 20 samples at each corner, and both decks run side by side on a loaded machine
+   (build/signoff/bl20_before2_CORNER and bl20_stop_CORNER, 2026-12-23), CPU went from 398 to 337 s at typ, 405 to
+   396 s at slow_cold and 391 to 321 s at fast_hot. Every sample gave the same level, margin and held dips:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Level (V)
+        - Margin (V)
+      * - typ
+        - 0.80821 to 0.82934
+        - 0.65821 to 0.72818
+      * - slow_cold
+        - 0.99922 to 1.01984
+        - 0.89922 to 0.91985
+      * - fast_hot
+        - 0.63505 to 0.65620
+        - 0.46005 to 0.50511
+
+   The bench keeps its 1 us step, because the retention at the deepest dips rests on where the steps fall. With
+   5 us a run took half the time and its levels moved by less than 0.1 mV, but 6 of 20 samples at slow_cold stopped
+   on the NaN at 2.6 ms, in the recovery from the 0.2 V dip. With 2 us a run took about a fifth less and every
+   sample ran at every corner with the levels within 0.02 mV, but typ sample 14 then held its flip-flops through
+   the 0.125 V dip that lost them at 1 us, and its margin rose from 0.679 to 0.704 V (``signoff sim ...
+   brownout_level --samples 20``, 2026-12-23).
+
 Output stage
 ------------
 
@@ -199,41 +230,127 @@ First period after a code change
    After a trim change the first period is up to 0.1 % off while the switched plates settle, so the trim benches
    time the second period after each change.
 
-Trim bench the longest job of the spec stage
-   In the last clean CI run ``trim`` took 1177 s at typ, 916 s at slow_cold and 591 s at fast_hot, and at typ the
-   first attempt stopped on the NaN at 18.76 ms (code 19), so that ``rerun.py`` ran the whole deck again. A scratch
-   copy of the deck over its first three codes at typ (ngspice's rusage, 2026-12-23) spent 68 s on 24,864 time
-   points, 27 % of them rejected. About 1,450 steps of 32 ns in each period fell in the 1 MHz pace window, the 47 us
-   from the ramp's approach to the threshold to the end of the slow node's recharge, against about 330 steps of 1 us
-   on the ramp, and each 5 us code-change window took about 1,000 steps at 10 MHz. The circuit needs less:
+Trim bench slow
+   In the last clean-clone CI run before commit 1a90cf7, ``trim`` took 1177 s at typ, 916 s at slow_cold and 591 s
+   at fast_hot, and at typ the first attempt stopped on the NaN at 18.76 ms (code 19), so ``rerun.py`` ran the
+   whole deck again. A scratch copy of the deck over its first three codes at typ (ngspice's rusage, 2026-12-23)
+   spent 68 s on 24,864 time points, 27 % of them rejected. In each period about 1,450 steps of 32 ns fell in the
+   1 MHz pace window, the 47 us from the ramp's approach to the threshold to the end of the slow node's recharge,
+   against about 330 steps of 1 us on the ramp. Each 5 us code-change window took about 1,000 steps at 10 MHz.
 
-   - Through the comparator's approach and decision (the ramp term) a 250 kHz sine holds the comparator delay within
-     2 ns of the 1 MHz pacing.
-   - Through the reset and the recharge that times it (the slow-node term) the steps must stay short. With 250 kHz
-     there as well (a first full try at all three corners), the reset lasted up to 0.35 us less in 5 of 32 periods at
-     typ and code 31 read 646.13 against 646.51 us, so this window keeps 500 kHz. Over the first 14 codes at typ its
-     periods follow a run with 1 MHz in both windows within 15 ns.
+   The pacing now follows what each part of the period needs:
+
+   - A 250 kHz sine through the comparator's approach and decision (the ramp term) holds the comparator delay
+     within 2 ns of the 1 MHz pacing.
+   - The reset and the recharge that times it (the slow-node term) keep 500 kHz. With 250 kHz there as well, in a
+     first full try at all three corners, the reset lasted up to 0.35 us less in 5 of 32 periods at typ and code 31
+     read 646.13 against 646.51 us. Over the first 14 codes at typ, the periods with 500 kHz follow a run with 1 MHz
+     in both windows within 15 ns.
    - The code-change window of ``trim`` lies on the ramp, away from every edge, and 2.5 MHz there moves no period.
    - The linear ramp between the windows takes the 2 us output step as its maximum step (ngspice's default, which
      ``rerun.py`` scales after a stop).
 
    ``benches/pace_trim.inc`` holds the two windows, each on a node of its own that loads nothing. The circuit, the
-   corners, the codes, the waits and the timed edges are unchanged. Before, on commit 1a90cf7 (``signoff sim
-   signoff/paceguard.toml trim --corner C`` at each corner in turn, 2026-12-23, CPU as user time of the whole
-   command): typ 1083 s with one rerun, -28.969 %, +27.033 %, step 1.8745 %; slow_cold 829 s, no rerun, -29.316 %,
-   +27.251 %, 1.9185 %; fast_hot 594 s, no rerun, -28.372 %, +26.465 %, 1.8299 %. After, the same runs of this
-   change, the three corners side by side with six to ten other simulations on the 8 cores: typ 336 s, no rerun,
-   -28.966 %, +27.037 %, 1.8725 %; slow_cold 413 s, no rerun, -29.314 %, +27.260 %, 1.9172 %; fast_hot 280 s, no
-   rerun, -28.369 %, +26.469 %, 1.8289 %; monotonic at every corner. Each period is within 0.08 us (0.009 %) of the
-   run before.
+   corners, the codes, the waits and the timed edges are unchanged. The runs below are ``signoff sim
+   signoff/paceguard.toml trim --corner C`` of 2026-12-23, with CPU as the user time of the whole command. On
+   commit 1a90cf7 the corners ran one at a time. With the paced decks they ran side by side with six to ten other
+   simulations on the 8 cores.
 
-   ``trim_mismatch`` takes the same windows and the 2 us step. Its code-change window starts on a clock edge, and at
-   2.5 MHz sample 3 stopped on the NaN 1 us after the edge that ends code 0, so that window keeps 10 MHz. Samples 1
-   to 3 (``signoff sim ... trim_mismatch --samples 3``) then ran with no rerun in 186 s against 295 s on commit
-   1a90cf7, and their figures moved by at most 0.002 points. All 20 samples took 1299 s against 1760 s (``signoff sim
-   ... trim_mismatch --corner typ -j 4`` on each tree, sharing the cores with other runs), with every extreme within
-   0.002 points of the run before, but sample 8 stopped on the NaN at a clock edge of code 31 and needed one rerun,
-   where the run before had none. Stops move with any change of the step history, as under Whole circuit.
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Deck
+        - CPU (s)
+        - Reruns
+        - Code 0 (%)
+        - Code 31 (%)
+        - Largest step (%)
+      * - typ
+        - 1a90cf7
+        - 1083
+        - 1
+        - -28.969
+        - +27.033
+        - 1.8745
+      * -
+        - paced
+        - 336
+        - 0
+        - -28.966
+        - +27.037
+        - 1.8725
+      * - slow_cold
+        - 1a90cf7
+        - 829
+        - 0
+        - -29.316
+        - +27.251
+        - 1.9185
+      * -
+        - paced
+        - 413
+        - 0
+        - -29.314
+        - +27.260
+        - 1.9172
+      * - fast_hot
+        - 1a90cf7
+        - 594
+        - 0
+        - -28.372
+        - +26.465
+        - 1.8299
+      * -
+        - paced
+        - 280
+        - 0
+        - -28.369
+        - +26.469
+        - 1.8289
+
+   The trim stays monotonic at every corner, and each period of the paced deck is within 0.08 us (0.009 %) of the
+   run on commit 1a90cf7.
+
+   ``trim_mismatch`` takes the same windows and the 2 us step. Its code-change window starts on a clock edge, and
+   at 2.5 MHz sample 3 stopped on the NaN 1 us after the edge that ends code 0, so that window keeps 10 MHz. Samples
+   1 to 3 (``signoff sim ... trim_mismatch --samples 3``) then ran with no rerun in 186 s against 295 s on commit
+   1a90cf7, and their figures moved by at most 0.002 points. All 20 samples (``signoff sim ... trim_mismatch
+   --corner typ -j 4`` on each tree, sharing the cores with other runs) took 1299 s against 1760 s, with every
+   extreme within 0.002 points of the run on commit 1a90cf7. Sample 8 of the paced deck stopped on the NaN at a
+   clock edge of code 31 and needed one rerun, where commit 1a90cf7 needed none. Stops move with any change of the
+   step history, as under Whole circuit.
+
+Supply bench ran to 8 ms
+   The ``osc_supply`` bench ran its first, 1.2 V transient to 8 ms, which only the slowest corner needs, and the
+   other two to 1.5 ms and 5.5 of its periods. The first run now pauses at 2.5 ms, takes a first period from the
+   second and third clock edges and runs on to 1.5 ms and six of those periods, which holds the fifth timed edge at
+   every corner. ``signoff sim ... osc_supply`` of 2026-12-23 gave the following with the deck of commit 1a90cf7
+   and with the new deck, 830 s against 675 s of CPU in all.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - CPU on 1a90cf7 (s)
+        - CPU now (s)
+        - period_change_pct (%)
+        - period_us
+      * - typ
+        - 259
+        - 211
+        - 0.77545
+        - 508.93
+      * - slow_cold
+        - 306
+        - 285
+        - 0.932
+        - 755.36
+      * - fast_hot
+        - 265
+        - 179
+        - 0.66301 on 1a90cf7, 0.66302 now
+        - 322.69
 
 Comparator kicks the threshold node
    When the comparator switches, the threshold node (a 29.7 MOhm string) moves by 4 to 6 mV for a few
@@ -301,29 +418,30 @@ Jitter estimate high in its largest term
    interval_jitter row is met with that margin (0.028 to 0.037 % against 0.1 %, ``signoff sim`` of ``jitter``,
    2026-12-23), and its share is taken of the untrimmed code-16 ramp time, which also raises it.
 
-Planted trim-bus fault aimed at the interval row
+Planted trim-bus fault stopped its runs
    With the trim bus reversed in the core, the tester's code 16 is code 1, and the die trimmed from it gives
    467.6 ms at typ (``signoff sim`` of ``model``, 2026-12-23). In the clean-clone CI run on commit fd335be, 22 of
    the fast_hot runs stopped instead, because the production trim rightly refused a die whose TEST period of 253 us
    needs a count above 1023, and one slow_cold run's corner view lost its clock measure. signoff counts a stopped
-   run as no catch. Both causes were mended. A refused die now gives a figure: the bench prints
-   ``trim_refused = 1``, which the trim_accepts row holds to 0, and the interval at the nearest code and count that
-   the tester could write. The lost clock came from the corner view's transient operating point, which settled in a
-   partly started reference (V_TH 0.106 V against 0.268 V, slow_cold, sample 12, 1.08 V), so the clock was high
-   from the start. Every deck of the model bench now sets ``.nodeset`` guesses near the running reference (pbias
-   0.3 V below VDD, nbias 0.15 V, V_TH 0.3 V), and all 12 slow_cold samples then gave a figure with the fault
-   applied. The interval row still costs 120 model runs, about 20 minutes at the two threads that a fault run
-   gets, so the fault now aims at the agreement row instead (next note).
+   run as no catch.
 
-Model weights the trim bits as drawn
-   The model first took each trim bit's step from its own AC run, which follows any wiring of the array, so a
-   reversed trim bus left the model and the core in agreement. The model now takes code 0 and the whole array
-   (code 31) and weights the bits 1 to 16, as the array is drawn. The swing correction is taken at code 0, and
-   the forced ramp's slope still uses the code in use. The mean unit was 61.2 fF at typ, and the bit steps of the
-   former model were within 1.5 fF of their binary share. ``signoff sim`` of ``model`` and ``agreement``
-   (2026-12-23) gave an interval of 339.05 to 339.09 ms for two typ samples at 1.08 V, against 339.00 to 339.07 ms
-   before, and an agreement of 0.003, 0.076 and 0.079 % at typ, slow_cold and fast_hot. With the trim bus
-   reversed, the agreement row misses by 35.9, 37.0 and 34.3 % at the three corners, in three runs of about 15 s.
+   A refused die now gives a figure. The bench prints ``trim_refused = 1``, which the trim_accepts row holds to 0,
+   and the interval at the nearest code and count that the tester could write. The lost clock came from the corner
+   view's transient operating point, which settled in a partly started reference (V_TH 0.106 V against 0.268 V,
+   slow_cold, sample 12, 1.08 V) with the clock high from the start. Every deck of the model bench now sets
+   ``.nodeset`` guesses near the running reference (pbias 0.3 V below VDD, nbias 0.15 V, V_TH 0.3 V), and all 12
+   slow_cold samples then gave a figure with the fault applied. The interval row still costs 120 model runs, about
+   20 minutes at the two threads that a fault run gets, so the fault now aims at the agreement row (next note).
+
+Model followed a reversed trim bus
+   The model took each trim bit's step from its own AC run, which follows any wiring of the array, so a reversed
+   trim bus left the model and the core in agreement. The model now takes code 0 and the whole array (code 31) and
+   weights the bits 1 to 16, as the array is drawn. The swing correction is taken at code 0, and the forced ramp's
+   slope still uses the code in use. The mean unit was 61.2 fF at typ, and the bit steps of the former model were
+   within 1.5 fF of their binary share. ``signoff sim`` of ``model`` and ``agreement`` (2026-12-23) gave an interval
+   of 339.05 to 339.09 ms for two typ samples at 1.08 V, against 339.00 to 339.07 ms with the former model, and an
+   agreement of 0.003, 0.076 and 0.079 % at typ, slow_cold and fast_hot. With the trim bus reversed, the agreement
+   row misses by 35.9, 37.0 and 34.3 % at the three corners, in three runs of about 15 s.
 
 Whole circuit
 -------------
@@ -415,49 +533,57 @@ Test-mode window on the balance phase's start
    CI run on commit 49f1f7c. The window now starts at the second clock edge after BAL_EN's rise.
 
 Brown-out bench slow at typ
-   In the clean CI the ``brownout`` bench took 1112 s at typ against 329 s at slow_cold and 530 s at fast_hot.
-   Its transient ran with a 5 us output step, which is also ngspice's largest step. Along the ramp, ngspice
-   doubled the step to about 2.5 us, Newton failed to converge there, and the step was retried at an eighth:
-   the accepted steps ran 1.24, 0.31, 0.62, 1.24 us over and over. Each failure costs many iterations (15 to 22
-   a time point at typ, 9 at slow_cold), and at typ they doubled once the balance phase began after power-up.
-   The first 3.6 ms at typ took 108,659 iterations with 5 us, 35,479 with 1 us (34,649 with a 1 us maximum step
-   under a 5 us output step), 99,653 with 2 us and 25,385 with 1.5 us, and 0.5 us was slower than 1 us. The
-   deck now runs ``tran 1u 30m``, which rerun.py still caps at 0.9 and 0.7 of its step on a rerun. 1.5 us
-   stopped on the NaN at slow_cold at 28.57 ms and needed a rerun, so it is not used. The run also went on to
-   30 ms whatever the period, 20 periods past its 38-period window at typ and 55 at fast_hot, with no event
-   and nothing that the rows need there; it now stops at the window's end.
-   ``signoff sim ... brownout`` on the extracted core, CPU of one thread (2026-12-23, before on 1a90cf7 in
-   build/signoff/brownout_CORNER, after in brownout_new_CORNER): typ 1022 s to 253 s, slow_cold 296 s to
-   351 s, fast_hot 485 s to 110 s, 1803 s to 714 s in all; the whole typ run took 1,018,572 iterations before
-   and 231,708 after. Every row and figure is unchanged at every corner (pulse_before 1, dip_pulses 0,
-   reset_seen 1 with all three resets at 0 V, overlap_ns 0, no rerun), and the clock edges moved by at most
-   0.3 us, 0.013 % (edge_two 540.82 to 540.86 us and edge_four 1558.5 to 1558.6 us at typ, edge_four 2307.5
-   to 2307.8 us at slow_cold, 1313.0 to 1313.1 us at fast_hot). slow_cold costs more: it had fewer failed
-   steps at 5 us, and now takes 40,486 accepted steps against 20,824 (335,592 iterations against 287,644); the
-   segment after the dip during the pulse took 84,000 iterations against 35,000. These runs shared the machine
-   with other work, so the seconds carry a few tens of percent of noise; the iteration counts do not.
+   In the last clean-clone CI run before commit 1a90cf7, the ``brownout`` bench took 1112 s at typ against 329 s at
+   slow_cold and 530 s at fast_hot. Its transient ran with a 5 us output step, which is also ngspice's largest
+   step. Along the ramp, ngspice doubled the step to about 2.5 us, Newton failed to converge there, and the step was
+   retried at an eighth. The accepted steps ran 1.24, 0.31, 0.62, 1.24 us over and over. Each failure costs many
+   iterations (15 to 22 a time point at typ, 9 at slow_cold), and at typ they doubled once the balance phase began
+   after power-up. The first 3.6 ms at typ took 108,659 iterations with 5 us, 99,653 with 2 us, 25,385 with 1.5 us
+   and 35,479 with 1 us (34,649 with a 1 us maximum step under a 5 us output step), and 0.5 us was slower than
+   1 us. The run also went on to 30 ms whatever the period, 20 periods past its 38-period window at typ and 55 at
+   fast_hot, with no event and nothing that the rows need there.
 
-   ``brownout_level`` keeps its 1 us step. With 5 us a run took half the time and its levels moved by less than
-   0.1 mV, but 6 of 20 samples at slow_cold stopped on the NaN at 2.6 ms, in the recovery from the 0.2 V
-   dip. With 2 us a run took about a fifth less and every sample ran at every corner, the levels within
-   0.02 mV, but typ sample 14 then held its flip-flops through the 0.125 V dip that lost them at 1 us, and its
-   margin rose from 0.679 to 0.704 V (``signoff sim ... brownout_level --samples 20``, 2026-12-23). The retention
-   at the deepest dips rests on where the steps fall, so the step stays as it was. The run went on to 4.8 ms,
-   though the last state check is at 3.49 ms and the flag clears on the way up at 3.23 to 4.61 ms. It now
-   pauses at 3.5 ms and, unless the flag has cleared by then, runs on until the flag is below 0.25 V and 20 us
-   more: to about 3.83 ms at typ, 4.64 ms at slow_cold and 3.5 ms at fast_hot. With 20 samples at each corner,
-   both decks run side by side on a loaded machine (build/signoff/bl20_before2_CORNER and bl20_stop_CORNER,
-   2026-12-23), CPU went from 398 to 337 s at typ, 405 to 396 s at slow_cold and 391 to 321 s at fast_hot, and
-   every sample gave the same level, margin and held dips (level 0.80821 to 0.82934, 0.99922 to 1.01984 and
-   0.63505 to 0.65620 V; margin 0.65821 to 0.72818, 0.89922 to 0.91985 and 0.46005 to 0.50511 V).
+   The deck now runs ``tran 1u 30m`` and stops at the window's end. rerun.py still caps the step at 0.9 and 0.7 of
+   the output step on a rerun. 1.5 us is not used, because it stopped on the NaN at slow_cold at 28.57 ms and
+   needed a rerun. The table gives ``signoff sim ... brownout`` on the extracted core, CPU of one thread
+   (2026-12-23), on commit 1a90cf7 (build/signoff/brownout_CORNER) and with the new deck (brownout_new_CORNER).
 
-   The ``osc_supply`` bench ran its first, 1.2 V transient to 8 ms, which only the slowest corner needs, and
-   the other two to 1.5 ms and 5.5 of its periods. The first run now pauses at 2.5 ms, takes a first period
-   from the second and third clock edges and runs on to 1.5 ms and six of those periods, which holds the fifth
-   timed edge at every corner. ``signoff sim ... osc_supply`` (2026-12-23, the deck of 1a90cf7 against this
-   one): typ 259 s to 211 s, slow_cold 306 s to 285 s, fast_hot 265 s to 179 s, 830 s to 675 s in all;
-   period_change_pct 0.77545, 0.932 and 0.66301 % before and after (0.66302 % at fast_hot), and period_us
-   508.93, 755.36 and 322.69 at typ, slow_cold and fast_hot, both times.
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - CPU on 1a90cf7 (s)
+        - CPU now (s)
+        - Iterations on 1a90cf7
+        - Iterations now
+      * - typ
+        - 1022
+        - 253
+        - 1,018,572
+        - 231,708
+      * - slow_cold
+        - 296
+        - 351
+        - 287,644
+        - 335,592
+      * - fast_hot
+        - 485
+        - 110
+        -
+        -
+      * - all
+        - 1803
+        - 714
+        -
+        -
+
+   Every row and figure is unchanged at every corner (pulse_before 1, dip_pulses 0, reset_seen 1 with all three
+   resets at 0 V, overlap_ns 0, no rerun). The clock edges moved by at most 0.3 us, 0.013 % (edge_two 540.82 to
+   540.86 us and edge_four 1558.5 to 1558.6 us at typ, edge_four 2307.5 to 2307.8 us at slow_cold, 1313.0 to
+   1313.1 us at fast_hot). slow_cold costs more because it had fewer failed steps at 5 us. It now takes 40,486
+   accepted steps against 20,824, and the segment after the dip during the pulse took 84,000 iterations against
+   35,000. These runs shared the machine with other work, so the seconds carry a few tens of percent of noise,
+   which the iteration counts do not.
 
 KLayout PCells racing on one temporary file
    The kit's PCell library writes preprocessed code to ``bondpad_code_pre.py`` in the temporary folder and deletes

@@ -56,8 +56,9 @@ let capacitance = -imag(i(vforce)) / (2 * pi * 10)
 echo "capacitance_{name} = $&capacitance"
 """
 
-# Start each operating point near the running reference. From ngspice's own first guess the transient's operating
-# point can land in a partly started state with the threshold near 0.1 V, which puts the clock high from the start.
+# Start each operating point near the running reference. From ngspice's default guess the transient's operating
+# point can land in a partly started reference with the threshold near 0.1 V, and the clock is then high from the
+# start.
 NODESET = """\
 .nodeset v(xcore.pbias)={pbias:.3f} v(xcore.xbias.nbias)=0.15 v(xcore.vth)=0.3
 """
@@ -267,13 +268,13 @@ def blocks(figures, folder, view, code):
     current, threshold, current_bottom = ramp_current(read_rows(os.path.join(folder, f"{view}_current.txt"), 2))
     offset = comparator_offset(read_rows(os.path.join(folder, f"{view}_offset.txt"), 3))
 
-    # The array as drawn: code 0 and the whole array's mean unit, with the bits weighted 1 to 16
+    # Weight the bits 1 to 16 as drawn, from code 0 and the whole array's mean unit
     trimcap = period.Trimcap(code0=number(figures, "capacitance_code0"),
                              unit=(number(figures, "capacitance_full") - number(figures, "capacitance_code0"))
                              / (period.CODES - 1))
     middle = trimcap.capacitance(code)
 
-    # Simpson's rule over the swing at code 0, as a correction to the mid-swing capacitance that every code shares
+    # Correct the mid-swing capacitance for the swing by Simpson's rule at code 0, the same for every code
     low = number(figures, "capacitance_low")
     swing = (low + number(figures, "capacitance_high") - 2 * trimcap.code0) / 6
     low += middle - trimcap.code0

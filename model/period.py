@@ -18,8 +18,8 @@ class Trimcap:
 
     At code 0 every cell is off. An off cell's switched plate follows the ramp, so its unit holds no charge and only
     its switch and plate wiring load the ramp; those loads, the base units, the array's ramp wiring and the gates
-    and junctions of the other blocks on the ramp make up code0. Bit k holds 2**k units, so a code adds code units,
-    each with its share of the switch loads that turning cells on adds and removes.
+    and junctions of the other blocks on the ramp make up code0. Bit k holds 2**k units, and a code adds as many
+    units as its value, each with its share of the switch loads that turning cells on adds and removes.
     """
 
     code0: float

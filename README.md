@@ -23,18 +23,17 @@ capacitor, so one TEST measurement per die sets the trim code and the terminal c
 ## Results
 
 The [datasheet](doc/datasheet.rst) gives the characteristics, the production trim and the interval budget. The
-tables below are spec/table.md of `signoff run signoff/paceguard.toml` and `signoff run signoff/pg_osc_core.toml`
-in the clean-clone CI run of 2026-12-23 on commit d7a5ccf, at the three corners (typ, slow_cold, fast_hot), with an
-empty HOME. The whole of `.ci/run` took 22 minutes. `pg_osc_core` ended `SIGNOFF PASS`, its planted layout fault
-caught. `paceguard` ended `SIGNOFF OPEN`: every row was met except the stretch row, which is printed as missed at
-slow_cold, and three of its four planted faults were caught (the reversed trim bus, the start-up drain slip and the
-kept request). The fourth, the start-up capacitor on VDD, moves no row and stands in `signoff/pending` as a listed
-miss. The oscillator core's four
-leaf cells are simulated from their extracted layouts, and the level shifter, the switches and the kit's cells from
-their schematics (signoff labels every such row "on the schematic"). The whole-circuit benches run the logic as its
-synthesised gate netlist in Icarus, and the idle current adds the leakage of its transistor netlist held in reset.
-The interval rows are the model's, fed by block figures of the extracted core. `signoff/pending` names each open
-item with its best figure and the run behind it.
+tables below are spec/table.md of `signoff run signoff/paceguard.toml` and `signoff run signoff/pg_osc_core.toml` in
+the clean-clone CI run of 2026-12-23 on commit d7a5ccf, at the three corners (typ, slow_cold, fast_hot), with an
+empty HOME. The whole of `.ci/run` took 22 minutes. `pg_osc_core` ended `SIGNOFF PASS` with its planted layout fault
+caught. `paceguard` ended `SIGNOFF OPEN`. Every row was met except the stretch row, which is printed as missed at
+slow_cold. Three of its four planted faults were caught (the reversed trim bus, the start-up drain slip and the kept
+request). The fourth, the start-up capacitor on VDD, moves no row and is listed as a miss in `signoff/pending`. The
+oscillator core's four leaf cells are simulated from their extracted layouts, and the level shifter, the switches
+and the kit's cells from their schematics (signoff labels every such row "on the schematic"). The whole-circuit
+benches run the logic as its synthesised gate netlist in Icarus, and the idle current adds the leakage of its
+transistor netlist held in reset. The interval rows are the model's, fed by block figures of the extracted core.
+`signoff/pending` names each open item with its best figure and the run behind it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
