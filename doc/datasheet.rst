@@ -299,7 +299,7 @@ The ranges are over 20 mismatch samples and both ends of the core supply (clean-
 d7a5ccf). The largest term is the temperature coefficient of rhigh with the delay terms: a die trimmed at 37 C runs
 9.4 % long at 0 C and 7.7 % short at 70 C. The core supply adds about 1 % from end to end, and trim and count
 resolution leave under 0.5 %. The delay terms (comparator and reset) are about 6 % of the period at typ and 37 C,
-three times what the plan allowed, and the drift rows still hold with them. The jitter is an estimate from .noise at
+three times the 2 % budget in PaceGuard architecture (section Blocks), and the drift rows still hold with them. The jitter is an estimate from .noise at
 the comparator's trip point, summed over 670 periods with the reference's low-frequency noise taken as common to
 every period: 102 us at typ, 0.032 % of the interval. It counts the ramp current's noise as if sampled, which
 overstates its largest term by about 7.

@@ -231,7 +231,7 @@ First period after a code change
    time the second period after each change.
 
 Trim bench slow
-   In the last clean-clone CI run before commit 1a90cf7, ``trim`` took 1177 s at typ, 916 s at slow_cold and 591 s
+   In the clean-clone CI run on commit fd335be, ``trim`` took 1177 s at typ, 916 s at slow_cold and 591 s
    at fast_hot, and at typ the first attempt stopped on the NaN at 18.76 ms (code 19), so ``rerun.py`` ran the
    whole deck again. A scratch copy of the deck over its first three codes at typ (ngspice's rusage, 2026-12-23)
    spent 68 s on 24,864 time points, 27 % of them rejected. In each period about 1,450 steps of 32 ns fell in the
@@ -533,7 +533,7 @@ Test-mode window on the balance phase's start
    CI run on commit 49f1f7c. The window now starts at the second clock edge after BAL_EN's rise.
 
 Brown-out bench slow at typ
-   In the last clean-clone CI run before commit 1a90cf7, the ``brownout`` bench took 1112 s at typ against 329 s at
+   In the clean-clone CI run on commit fd335be, the ``brownout`` bench took 1112 s at typ against 329 s at
    slow_cold and 530 s at fast_hot. Its transient ran with a 5 us output step, which is also ngspice's largest
    step. Along the ramp, ngspice doubled the step to about 2.5 us, Newton failed to converge there, and the step was
    retried at an eighth. The accepted steps ran 1.24, 0.31, 0.62, 1.24 us over and over. Each failure costs many
