@@ -538,7 +538,8 @@ Brown-out bench slow at typ
    step. Along the ramp, ngspice doubled the step to about 2.5 us, Newton failed to converge there, and the step was
    retried at an eighth. The accepted steps ran 1.24, 0.31, 0.62, 1.24 us over and over. Each failure costs many
    iterations (15 to 22 a time point at typ, 9 at slow_cold), and at typ they doubled once the balance phase began
-   after power-up. The first 3.6 ms at typ took 108,659 iterations with 5 us, 99,653 with 2 us, 25,385 with 1.5 us
+   after power-up. In scratch copies of the typ deck on commit 1a90cf7 (2026-12-23), cut at 3.6 ms and read with
+   ngspice's rusage, the first 3.6 ms took 108,659 iterations with 5 us, 99,653 with 2 us, 25,385 with 1.5 us
    and 35,479 with 1 us (34,649 with a 1 us maximum step under a 5 us output step), and 0.5 us was slower than
    1 us. The run also went on to 30 ms whatever the period, 20 periods past its 38-period window at typ and 55 at
    fast_hot, with no event and nothing that the rows need there.

@@ -277,7 +277,7 @@ def blocks(figures, folder, view, code):
     # Correct the mid-swing capacitance for the swing by Simpson's rule at code 0, the same for every code
     low = number(figures, "capacitance_low")
     swing = (low + number(figures, "capacitance_high") - 2 * trimcap.code0) / 6
-    low += middle - trimcap.code0
+    low_in_use = low + middle - trimcap.code0
 
     slope = number(figures, "slope")
     approach = number(figures, "approach")
@@ -288,7 +288,7 @@ def blocks(figures, folder, view, code):
     # The ramp dips as the reset switch lets go, and then rises by about 0.5 mV while the clock buffer's slow node
     # finishes charging through its 4 fF to the ramp, so its start is the level that its free slope extrapolates
     # back to at the release from 8 us later.
-    start = number(figures, "ramp_settled") - current_bottom / low * SETTLE
+    start = number(figures, "ramp_settled") - current_bottom / low_in_use * SETTLE
 
     if number(figures, "threshold_moved") > 1e-3:
         raise SystemExit(f"model: the {view} view's threshold still moves by more than 1 mV near VSS")

@@ -107,5 +107,6 @@ def trim(test_period, target=TARGET_INTERVAL):
     try:
         count = pick_count(predicted_period(period, code), target)
     except OutOfReach as refusal:
-        raise OutOfReach(str(refusal), refusal.count, code) from None
+        refusal.code = code
+        raise
     return code, count
