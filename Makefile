@@ -130,5 +130,25 @@ crossings: all
 		grep -E "^row |^$$bench $$corner" build/crossings/$$bench.$$corner.log || echo "crossings: no figure"; \
 	done; done
 
+# the period and the safety rows down to the brown-out level of each corner, outside CI: the model's interval with
+# mismatch at the lowest level of 20 samples, rounded down to 10 mV, and the whole circuit at TC = 8 just above the
+# highest, where READY is high on every sample (levels from the brownout_level bench)
+BROWNOUT_FLOOR := typ:0.80:0.84 slow_cold:0.99:1.03 fast_hot:0.63:0.67
+.PHONY: brownout-floor
+
+brownout-floor: all
+	@mkdir -p build/brownout_floor
+	@for entry in $(BROWNOUT_FLOOR); do corner=$${entry%%:*}; levels=$${entry#*:}; \
+		low=$${levels%%:*}; high=$${levels##*:}; \
+		echo "brownout-floor: model at $$corner, $$low V"; \
+		signoff sim $(CONFIG) model -j 2 --corner $$corner --at vdd=$$low --out build/brownout_floor/model_$$corner \
+			> build/brownout_floor/model_$$corner.log 2>&1 || echo "brownout-floor: model at $$corner exited $$?"; \
+		grep -E "^row interval " build/brownout_floor/model_$$corner.log || echo "brownout-floor: no interval at $$corner"; \
+		echo "brownout-floor: system at $$corner, $$high V"; \
+		signoff sim $(CONFIG) system -j 1 --corner $$corner --at vdd=$$high --out build/brownout_floor/system_$$corner \
+			> build/brownout_floor/system_$$corner.log 2>&1 || echo "brownout-floor: system at $$corner exited $$?"; \
+		grep -E "^row " build/brownout_floor/system_$$corner.log || echo "brownout-floor: no system figure at $$corner"; \
+	done
+
 clean:
 	rm -rf build spec

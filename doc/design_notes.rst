@@ -125,6 +125,42 @@ Brown-out level bench ran to 4.8 ms
    the 0.125 V dip that lost them at 1 us, and its margin rose from 0.679 to 0.704 V (``signoff sim ...
    brownout_level --samples 20``, 2026-12-23).
 
+Brown-out level far below the supply range at fast_hot
+   READY stays high down to 0.635 V at fast_hot, 0.808 V at typ and 0.999 V at slow_cold (lowest of 20 samples),
+   so the macro keeps pacing well below the 1.08 V minimum. Either the period and the safety rows must hold down to
+   that level, or the level needs a floor near 0.9 V. ``make brownout-floor`` runs the model with 20 samples at
+   the lowest level of each corner, rounded down to 10 mV, and the whole circuit at TC = 8 just above the highest
+   level, where READY is high on every sample (scratch ``signoff sim`` runs on commit 6df8e20, 2026-12-23):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Model interval (ms)
+        - Model runs without a figure
+        - Whole circuit
+      * - typ, 0.80 V and 0.84 V
+        - 333.08 to 335.64
+        - 6 of 20 (the corner view's first clock edge fell outside its measure window)
+        - early 0, late 1, first 1, overlap 0 ns
+      * - slow_cold, 0.99 V and 1.03 V
+        - 363.82 to 367.18
+        - 5 of 20 (the threshold moved by more than 1 mV over the ramp current sweep)
+        - early 0, late 1, first 1, overlap 0 ns
+      * - fast_hot, 0.63 V and 0.67 V
+        - 297.47 to 305.13
+        - 1 of 20 (the same threshold check)
+        - early 0, late 1, first 1, overlap 0.72 ns
+
+   The period does not hold down to the level at fast_hot, where one sample's interval is 297.47 ms against the
+   300 ms minimum, and the model gives no figure for a quarter of the samples at the two other corners. The whole
+   circuit at fast_hot and 0.67 V shows 0.72 ns with the pass gate below half of VSTIM and BAL_EN above half of
+   VDD. There the electrode's 3.5 V edge at the start of a pulse lifts BAL_EN to 0.40 V through the balance
+   switch's gate-drain capacitance, which is over half of the 0.67 V supply. The balance switch's current during
+   that nanosecond was not measured. The level therefore gets a floor near 0.9 V at every corner with mismatch,
+   as a lower limit on the project's brown-out level row. That floor is not built yet and is listed in
+   ``signoff/pending``.
+
 Output stage
 ------------
 
