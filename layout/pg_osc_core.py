@@ -409,6 +409,9 @@ def draw_comparator():
     size = {"MT": ("pmos", 1.0, 10.0), "MF": ("pmos", 1.0, 10.0), "ME": ("nmosHV", 1.0, 2.0)}
 
     drawing = Drawing("pg_comparator")
+    # The inputs on neighbouring tracks coupled 9.8 fF into each other and out coupled 9.9 fF into the tail, so
+    # all three take quiet tracks.
+    drawing.quiet = {"inn", "inp", "tail"}
     rows(drawing, [
         (None, [mirror + ("vss", "vss", "vss"),
                 mirror + ("mirror", "mirror", "vss"), mirror + ("stage1", "mirror", "vss"),
@@ -477,6 +480,74 @@ def resistor_rows(drawing, strings, lines, dummies, w, l, pitch):
     return [(None, [(line, chunk)]) for chunk in chunks]
 
 
+def tap_bar(drawing, x0, y0, x1, y1):
+    """A ptap1 filling the box, returning its Metal1."""
+    cell = drawing.pcell("ptap1", {"w": f"{snap(x1 - x0):.3f}u", "l": f"{snap(y1 - y0):.3f}u"}, x0, y0)
+    metal = pya.DBox()
+    for part in drawing.shapes_of(cell, "Metal1", snap(x0), snap(y0)):
+        metal += part
+    return metal
+
+
+def tap_ring(drawing, box, splits=(), width=0.6, gap=0.4):
+    """A substrate tap ring on the box's outline, with more vertical bars at the x of each split.
+
+    The vertical bars stop short of the horizontal ones, so that no two PCells overlap, and Metal1 joins them.
+    Returns the Metal1 of the bottom and top bars.
+    """
+    bottom = tap_bar(drawing, box.left, box.bottom, box.right, box.bottom + width)
+    top = tap_bar(drawing, box.left, box.top - width, box.right, box.top)
+    for x in [box.left] + sorted(splits) + [box.right - width]:
+        metal = tap_bar(drawing, x, box.bottom + width + gap, x + width, box.top - width - gap)
+        drawing.box("Metal1", metal.left, bottom.center().y, metal.right, metal.bottom + 0.3)
+        drawing.box("Metal1", metal.left, metal.top - 0.3, metal.right, top.center().y)
+    return bottom, top
+
+
+def resistor_ring(drawing, clearance=0.4):
+    """Tap rings around each drawn row of rhigh segments, tied to the vss tracks of the row's own channels.
+
+    The rows are found from the placed rhigh cells, so the rings follow the plan. Each ring sits in the free
+    Activ and Metal1 between the segments' implant strip and the first track of the channel beside it.
+    """
+    rows_found = {}
+    for instance in drawing.top.each_inst():
+        if instance.cell.basic_name() == "rhigh":
+            bbox = instance.dbbox()
+            rows_found.setdefault(round(bbox.bottom, 3), pya.DBox())
+            rows_found[round(bbox.bottom, 3)] += bbox
+    if not rows_found:
+        raise RuntimeError(f"{drawing.name}: no rhigh rows to ring")
+
+    width = 0.6
+    for area in rows_found.values():
+        ring = area.enlarged(clearance + width, clearance + width)
+        bars = tap_ring(drawing, ring, width=width)
+
+        # tie each bar twice, between the first two segments and between the last two
+        lefts = sorted(instance.dbbox().left for instance in drawing.top.each_inst()
+                       if instance.cell.basic_name() == "rhigh" and area.contains(instance.dbbox().center()))
+        ties = [snap((lefts[0] + lefts[1]) / 2 + 0.45), snap((lefts[-2] + lefts[-1]) / 2 + 0.45)]
+        for metal, direction in zip(bars, (-1, 1)):
+            bar_y = metal.center().y
+            channels = [channel for channel in drawing.channels
+                        if channel.direction == direction and (channel.start - bar_y) * direction > 0
+                        and "vss" in channel.spans]
+            if not channels:
+                raise RuntimeError(f"{drawing.name}: no vss channel beside the ring at y = {bar_y}")
+            channel = min(channels, key=lambda channel: abs(channel.start - bar_y))
+            low, high = channel.spans["vss"]
+            track_y = channel.track_y("vss")
+            for x in ties:
+                if not low <= x <= high:
+                    raise RuntimeError(f"{drawing.name}: ring tie at x = {x} is off the vss track")
+                drawing.box("Metal1", x - 0.15, bar_y - 0.2, x + 0.15, bar_y + 0.2)
+                drawing.stack(x, bar_y, 1, direction)
+                low_y, high_y = sorted((bar_y, track_y))
+                drawing.box("Metal3", x - STUB_WIDTH / 2, low_y - 0.145, x + STUB_WIDTH / 2, high_y + 0.145)
+                drawing.box("Via2", x - 0.095, track_y - 0.095, x + 0.095, track_y + 0.095)
+
+
 def draw_bias():
     # sizes: kind, w, l (um); resistor segments and their counts
     unit = ("pmos", 1.0, 10.0)
@@ -528,6 +599,7 @@ def draw_bias():
         (None, [("mim", kick_cap, "kick", "vss"), ("mim", delay_cap, "delay", "vss")]),
     ]
     rows(drawing, plan, ["vdd", "vss", "iramp", "vth", "pbias", "ready"])
+    resistor_ring(drawing)
     write(drawing)
 
 
@@ -730,6 +802,24 @@ def draw_trimcap():
     for net, y in bus.items():
         low, high = min(ends[net]), max(ends[net])
         drawing.box("Metal4", low - 0.2, y - 0.2, high + 0.2, y + 0.2)
+
+    # Substrate ties under the sheet: a ring in its margin and one bar down the middle column gap. A bar in every
+    # gap loaded the ramp with 19 fF rather than 5 fF, for ties that a MIM array does not need.
+    width = 0.6
+    array = pya.DBox(0.0, 0.0, (columns - 1) * column_pitch + unit, heights[-1] + unit)
+    middle = columns // 2 - 1
+    split = middle * column_pitch + (unit + column_pitch - width) / 2
+    bottom, _ = tap_ring(drawing, array.enlarged(1.6, 1.6), [split], width)
+
+    # tie the ring to the vss bus on two Metal1 straps
+    for column in (1, columns - 3):
+        x = snap(column * column_pitch + (unit + column_pitch) / 2)
+        y = bus["vss"]
+        drawing.box("Metal1", x - 0.15, y - 0.25, x + 0.15, bottom.center().y)
+        for via, metal in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", None)):
+            drawing.box(via, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            if metal:
+                drawing.box(metal, x - 0.13, y - 0.3, x + 0.13, y + 0.3)
 
     # base to the vss bus, and the ramp sheet to the ramp bus
     base_x, _ = exit_line(3, 1, -5.0, horizontal=False)
