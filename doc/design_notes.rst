@@ -370,12 +370,64 @@ Drawn trim array lost its LSB
    slow_cold (``signoff sim`` of ``trim`` with the drawn cells, 2026-12-23).
 
 Extracted core too slow for the default solver
-   The extracted core has about 2,900 coupling capacitors, most of them between the segments of the interleaved
-   rhigh strings. ngspice's default sparse solver then factors a nearly dense matrix. In scratch runs of the
-   extracted core at typ (2026-12-23), 100 us took 61 s,
-   against 2.4 s with the capacitors under 0.1 fF removed, and 27.6 s of a 31 s run was matrix factoring. KLU takes
-   1.1 s for the same run with every capacitor kept, so both configurations now add ``klu`` to their options. KLU
-   must stay out of any .noise analysis.
+   Each of the 284 rhigh bodies of ``pg_bias`` extracts as a net of its own that reaches no device terminal. In the
+   extraction of the ``signoff run signoff/pg_osc_core.toml`` of 2026-12-23 on commit 3d90e2d, these floating nets
+   carry 1,116 of the cell's 2,701 capacitors and 1,574.7 fF of its 3,123.6 fF of wiring capacitance: one capacitor
+   to VSS each (1,122.8 fF), 282 between neighbouring bodies (434.9 fF) and 550 to other nets (16.9 fF). They reach
+   the circuit's nets through those 16.9 fF only, so they barely load it, but ngspice's default sparse solver was
+   slow on them. In scratch copies of that run's ``osc_supply`` deck at typ, cut to 100 us, the sparse solver took
+   183.2 s with every capacitor and 5.4 s with the 1,116 capacitors of the floating nets removed, and KLU took 4.3
+   s with every capacitor. Both configurations therefore add ``klu`` to their options. KLU must stay out of any
+   .noise analysis. On commit 6df8e20, before the tap rings, the count was the same and the floating nets held
+   1,571.8 fF.
+
+Layout
+------
+
+No substrate ties at the resistor rows or the MIM array
+   The only taps of ``pg_bias`` were in its MOS rows, so the farthest point of an rhigh segment lay 126.0 um from a
+   tap, and the centre of the ``pg_trimcap`` array lay 44.5 um from the taps of its switch rows (a scratch KLayout
+   script that measures every segment's edges and every unit's corners against the nearest ptap1, on the layout of
+   commit 6df8e20). Every row of rhigh segments now has a ring of ptap1 bars in the free Activ and Metal1 between
+   the segments' implant strip and the first track of the row's channels, tied twice to the vss track of each
+   channel. The rings are found from the placed rhigh cells, so they follow the rows wherever the plan ends them.
+   The MIM array has a ring in the 2.6 um margin of its ramp sheet and one bar down the middle column gap, tied to
+   the vss bus under the array by two Metal1 straps. On commit 3d90e2d the farthest rhigh point is 26.0 um from a
+   tap (half a segment), the array's centre lies on the middle bar and no unit corner is more than 20.4 um from a
+   tap. Every bar reaches vss through metal (a scratch KLayout connectivity run), so LVS, which counts the
+   substrate as vss, is not what shows it.
+
+Tap bars under the ramp sheet load the ramp
+   A first drawing with a tap bar in every column gap of the array added 18.9 fF between ramp and VSS in the
+   extracted ``pg_trimcap``, against 3.6 fF for the ring alone and 5.3 fF for the ring and the middle bar
+   (``signoff extract signoff/pg_osc_core.toml pg_trimcap``, 2026-12-23). The array keeps only the middle bar,
+   because a MIM array has no junction that needs a close tie. With the rings and the quiet tracks, the ``trim``
+   bench at typ gives 509.46 us at code 16 against 508.94 us on commit 6df8e20, -28.90 % and +26.97 % against
+   -28.97 % and +27.04 %, and a step of 1.871 % against 1.873 %. ``osc_supply`` at typ gives 509.44 us and 0.790 %
+   against 508.93 us and 0.775 % (``signoff sim signoff/paceguard.toml`` of each bench, 2026-12-23, on commits
+   3d90e2d and 6df8e20). At slow_cold the supply figure rose to 0.996 % (``signoff run
+   signoff/pg_osc_core.toml``, 2026-12-23), against 0.932 % in the clean-clone CI run on commit d7a5ccf, whose
+   drawing was that of commit 6df8e20. The limit is 2 %.
+
+First tap rings failed DRC
+   Bars that stopped 0.3 um short of each other left their pSD 0.24 um apart (pSD.b asks for 0.31 um), and the
+   Metal2 and Metal3 pads of the array's straps held 0.13 um² (M2.d and M3.d ask for 0.144 um²). The bars now stop
+   0.4 um short and Metal1 bridges the gap, and the pads are 0.6 um long (``signoff run signoff/pg_osc_core.toml
+   --only drc,lvs``, 2026-12-23).
+
+Comparator inputs side by side
+   In the extracted ``pg_comparator`` of commit 6df8e20, inn and inp ran on neighbouring tracks 0.35 um apart and
+   coupled 9.82 fF, out coupled 9.86 fF into tail, and tail 10.90 fF into mirror (the extraction of an ``osc_supply``
+   run at typ, 2026-12-23). inn, inp and tail are now quiet nets. Each takes one of the first tracks of its channel
+   with a supply or an empty track beside it, and their spines sit between supply spines. On commit 3d90e2d the
+   same pairs couple 0.17, 0.09 and 0.16 fF, and each input now sees about 12 to 13 fF to VDD, where inp had 1.6
+   fF before. The largest couplings left on these nets are inp to out (1.12 fF) and inn to tail (1.03 fF), from the
+   extraction of the ``signoff run signoff/pg_osc_core.toml`` of 2026-12-23. The cell grew from 3,258.9 to 3,351.3
+   um². The threshold's dip at each reset was not simulated again.
+
+Layout plot drew only cell frames
+   With the rings drawn, ``make layout-plot`` drew each cell as an empty frame. The plot script set the view's
+   hierarchy depth before it chose the plot's top cell, and it now sets the depth after that.
 
 Model
 -----

@@ -92,8 +92,9 @@ The drawn core alone:
 The oscillator core's leaf cells (pg_bias, pg_comparator, pg_trimcap and pg_ramp) are drawn by `layout/pg_osc_core.py`
 with the kit's PCells. The comparator pair and its mirror are interdigitated with dummies, the bias and threshold
 rhigh strings are interleaved with grounded dummy segments at the ends, and the base and trim MIM units share one
-array inside a dummy ring. The plot below is generated from the layout by `make layout-plot`
-(`scripts/plot_layout.py`).
+array inside a dummy ring. Each row of rhigh segments and the MIM array sit inside substrate tap rings tied to VSS,
+and the comparator's inputs and tail run on quiet tracks with a supply or an empty track beside each. The plot
+below is generated from the layout by `make layout-plot` (`scripts/plot_layout.py`).
 
 ![Drawn oscillator core](doc/pg_osc_core.png)
 
