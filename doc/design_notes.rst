@@ -407,7 +407,7 @@ Tap bars under the ramp sheet load the ramp
    against 508.93 us and 0.775 % (``signoff sim signoff/paceguard.toml`` of each bench, 2026-12-23, on commits
    3d90e2d and 6df8e20). At slow_cold the supply figure rose to 0.996 % (``signoff run
    signoff/pg_osc_core.toml``, 2026-12-23), against 0.932 % in the clean-clone CI run on commit d7a5ccf, whose
-   drawing was that of commit 6df8e20. The limit is 2 %.
+   drawing was that of commit 6df8e20. The limit is 2 %, and the rise was not traced to either change.
 
 First tap rings failed DRC
    Bars that stopped 0.3 um short of each other left their pSD 0.24 um apart (pSD.b asks for 0.31 um), and the
