@@ -23,11 +23,11 @@ xinput ready_n ready vdd 0 sg13g2_inv_1
 .save i(vramp) i(vprobe) v(ready) v(vdd)
 
 .control
-tran 0.2u 1200u 0 1u
+tran 0.2u 5000u 0 1u
 
-* final values over the last 100 us
-meas tran iramp_final avg i(vramp) from=1100u to=1200u
-meas tran iprobe_final avg i(vprobe) from=1100u to=1200u
+* Take the final values from the last 0.5 ms of a 5 ms run, so that a late start cannot pass as settled
+meas tran iramp_final avg i(vramp) from=4500u to=5000u
+meas tran iprobe_final avg i(vprobe) from=4500u to=5000u
 
 * settle at the last sample outside 90% to 110% of the final ramp current
 let outside = abs(i(vramp) / iramp_final - 1) gt 0.1
@@ -37,7 +37,7 @@ let settle_us = vecmax(time * outside) * 1e6
 * any corner and four decades above an unstarted loop's leakage, it has not settled within the run.
 if iramp_final < 0.25e-9
   echo "the reference did not start"
-  let settle_us = 1200
+  let settle_us = 5000
 end
 
 * READY at the last sample below half the supply

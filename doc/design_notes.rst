@@ -125,6 +125,46 @@ Brown-out level bench ran to 4.8 ms
    the 0.125 V dip that lost them at 1 us, and its margin rose from 0.679 to 0.704 V (``signoff sim ...
    brownout_level --samples 20``, 2026-12-23).
 
+Start-up with the pbias hold
+   A hold on pbias must be pulled down by the start-up branch before the mirrors conduct. With C6 at 4 pF the
+   kick node reached VDD about 50 us after pbias had reached its final value at slow_cold (scratch run of the
+   ``startup`` deck on the extracted cell, 2026-12-23), so the existing branch (MP6, MP7 at 0.15/10 um and C5 at
+   0.18 pF) drives the hold until the loop is up, and the reference's ramp current was within 10 % of its final
+   value from about 300 us. A four times wider MP7 moved the figure by only 12 us and overshot the final current by
+   53 %, so MP7 stays as it was.
+
+   The ``startup`` bench now runs to 5 ms and takes its final values from the last 0.5 ms, so that a start which
+   only reaches 90 % late cannot pass. Its figure at every corner now ends at READY's rising edge, about 0.5 us
+   after ``ready_us``. That edge couples about 0.9 fF of drawn wiring into the ramp-current output, and the bench's
+   voltage source on that output reads the displacement current as a ramp-current spike of up to 2.4 times the
+   final value for about 50 ns. The 494 us at slow_cold before any hold was that edge too. The READY delay chain
+   itself scales with the reference current, so the figure follows it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - C6 on pbias (pF)
+        - typ (us)
+        - slow_cold (us)
+        - fast_hot (us)
+      * - 2
+        - 267.8
+        - 515.8
+        - 161.2
+      * - 4
+        - 305.5
+        - 604.4
+        - 177.4
+      * - 8
+        - 395.6
+        - 807.4
+        - 216.2
+
+   These are ``signoff sim signoff/paceguard.toml startup --corner C`` on the extracted cell, 2026-12-23. With
+   8 pF the row holds at every corner, but a later cut of the reference current by 1.6 times would bring slow_cold
+   to about 1290 us if the figure scales with the current, which misses 1000 us. That margin needs READY's edge
+   kept off the ramp-current wiring or a shorter READY delay, which this change does not make.
+
 Output stage
 ------------
 
@@ -376,6 +416,62 @@ Extracted core too slow for the default solver
    against 2.4 s with the capacitors under 0.1 fF removed, and 27.6 s of a 31 s run was matrix factoring. KLU takes
    1.1 s for the same run with every capacitor kept, so both configurations now add ``klu`` to their options. KLU
    must stay out of any .noise analysis.
+
+Supply ripple shortens the period
+   On the drawn core before any hold, the ``ripple`` bench (``signoff sim signoff/paceguard.toml ripple --corner
+   typ``, 2026-12-23, run ripple_base_typ) gave a largest single-period change of 11.02 % at typ: 6.87 % with VDD as
+   a 10 kHz square between 1.08 and 1.32 V, 7.52 % with a 30 kHz sine, 1.99 % with a 1 kHz square and up to 11.02 %
+   after a single 1.32 to 1.08 V step 50 us before a crossing. pbias lags VDD, so every supply edge changes the
+   mirrors' VSG for tens of microseconds, and the 30 MOhm threshold string lets V_TH follow the kick.
+   ``pg_bias`` now holds pbias to VDD with C6 and V_TH to VSS with C7 (cap_cmim, drawn in the last row of the
+   cell). The sizes came from runs at typ on the extracted core (same command, 2026-12-23):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - C6 on pbias (pF)
+        - C7 on V_TH (pF)
+        - 10 kHz square (%)
+        - 30 kHz sine (%)
+        - 1 kHz square (%)
+        - Worst step (%)
+      * - none
+        - none
+        - 6.87
+        - 7.52
+        - 1.99
+        - 11.02
+      * - 2
+        - 2
+        - 2.84
+        - 1.10
+        - 2.44
+        - 5.70
+      * - 4
+        - 4
+        - 1.02
+        - 0.51
+        - 2.18
+        - 2.36
+      * - 4
+        - 8
+        - 0.79
+        - 0.59
+        - 2.20
+        - 0.63
+      * - 8
+        - 4
+        - 1.17
+        - 0.85
+        - 1.76
+        - 1.65
+
+   The V_TH hold sets the step cases and the pbias hold the 1 kHz square, whose 500 us halves alternate the
+   period by about 2 % while each oscillator period holds one supply edge at a drifting offset. The edges of that
+   square also fall inside the comparator's 20 us decision after a crossing, which the single steps (5 to 150 us
+   before a crossing) do not reach. C6 is 8 pF and C7 4 pF, because a larger pbias hold delays READY and so the
+   start-up figure (see Reference, "Start-up with the pbias hold"). The 4 and 8 pF row ran in a scratch tree of
+   this branch.
 
 Model
 -----

@@ -490,6 +490,7 @@ def draw_bias():
     degeneration, threshold = 88, 188
     segment = (0.5, 50.0)
     kick_cap, delay_cap = 11.0, 18.0
+    hold_pbias, hold_vth = 73.3, 51.8
     ramp_stack = 5
     beta_units = 8
 
@@ -525,7 +526,8 @@ def draw_bias():
         ("vdd", [mos("MP7", "nbias", "kick", "vdd"), mos("MP11", "vdd_low", "vdd", "delay"),
                  mos("MP12", "settled", "delay", "vdd"), mos("MP13", "ready", "settled", "vdd"), ("gap", 2.0),
                  mos("MP9", "shifted", "shifted", "vdd")]),
-        (None, [("mim", kick_cap, "kick", "vss"), ("mim", delay_cap, "delay", "vss")]),
+        (None, [("mim", kick_cap, "kick", "vss"), ("mim", delay_cap, "delay", "vss"),
+                ("mim", hold_pbias, "pbias", "vdd"), ("mim", hold_vth, "vth", "vss")]),
     ]
     rows(drawing, plan, ["vdd", "vss", "iramp", "vth", "pbias", "ready"])
     write(drawing)
