@@ -473,6 +473,18 @@ Supply ripple shortens the period
    start-up figure (see Reference, "Start-up with the pbias hold"). The 4 and 8 pF row ran in a scratch tree of
    this branch.
 
+   With C6 at 8 pF and C7 at 4 pF the row holds at typ (1.76 %) and fast_hot (1.78 %, the 10 kHz square) but
+   misses at slow_cold with 4.24 %, where a period of the 1 kHz square that holds one up edge is 4.24 % long and
+   the single steps 150 us before a crossing move the period by +1.90 and -2.20 % (``signoff sim ... ripple`` at
+   each corner, 2026-12-23, runs ripple_p8_t4_C). A run took 311 s of one thread at slow_cold, 242 s at typ and
+   170 s at fast_hot. The cause that remains is slow. The pbias hold leaves a few millivolts of each supply edge
+   across the mirrors, because pbias still sees about 0.2 pF to other nets, and the loop restores it with a time
+   constant that grows with the hold (about 130 us at slow_cold for 8 pF), so the integrated current error does
+   not shrink with C6. The ramp current and the threshold current share that error, which would cancel in
+   C·V_TH/I_R if V_TH followed its current, but C7 makes V_TH lag it by R·C7. A fix needs less pbias capacitance
+   to VSS or a V_TH hold matched to the loop, and the single steps need offsets inside the comparator's decision
+   window too. ``supply_ripple`` stays in ``signoff/pending`` until then.
+
 Model
 -----
 
