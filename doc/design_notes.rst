@@ -485,6 +485,31 @@ Supply ripple shortens the period
    to VSS or a V_TH hold matched to the loop, and the single steps need offsets inside the comparator's decision
    window too. ``supply_ripple`` stays in ``signoff/pending`` until then.
 
+   The other rows of the core were run again on the held core (``signoff sim signoff/paceguard.toml BENCH
+   --corner C`` on the extracted cells, 2026-12-23):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Corner
+        - Figure
+      * - bias_loop
+        - typ, slow_cold
+        - gain_peak 0.31474, 0.31408
+      * - osc_supply
+        - slow_cold, fast_hot
+        - period_change_pct 0.91104, 0.66661
+      * - drift
+        - typ
+        - cold_ratio 1.0941, hot_ratio 0.92487
+      * - trim
+        - typ
+        - -28.983 %, +27.045 %, largest step 1.8744 %, monotonic (one rerun after a NaN stop at 1.28 ms)
+      * - startup
+        - typ, slow_cold, fast_hot
+        - settle_us 395.59, 807.36, 216.18
+
 Model
 -----
 
