@@ -125,6 +125,46 @@ Brown-out level bench ran to 4.8 ms
    the 0.125 V dip that lost them at 1 us, and its margin rose from 0.679 to 0.704 V (``signoff sim ...
    brownout_level --samples 20``, 2026-12-23).
 
+Start-up with the pbias hold
+   A hold on pbias must be pulled down by the start-up branch before the mirrors conduct. With C6 at 4 pF the
+   kick node reached VDD about 50 us after pbias had reached its final value at slow_cold (scratch run of the
+   ``startup`` deck on the extracted cell, 2026-12-23), so the existing branch (MP6, MP7 at 0.15/10 um and C5 at
+   0.18 pF) drives the hold until the loop is up, and the reference's ramp current was within 10 % of its final
+   value from about 300 us. A four times wider MP7 moved the figure by only 12 us and overshot the final current by
+   53 %, so MP7 stays as it was.
+
+   The ``startup`` bench now runs to 5 ms and takes its final values from the last 0.5 ms, so that a start which
+   only reaches 90 % late cannot pass. Its figure at every corner now ends at READY's rising edge, about 0.5 us
+   after ``ready_us``. That edge couples about 0.9 fF of drawn wiring into the ramp-current output, and the bench's
+   voltage source on that output reads the displacement current as a ramp-current spike of up to 2.4 times the
+   final value for about 50 ns. The 494 us at slow_cold before any hold was that edge too. The READY delay chain
+   itself scales with the reference current, so the figure follows it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - C6 on pbias (pF)
+        - typ (us)
+        - slow_cold (us)
+        - fast_hot (us)
+      * - 2
+        - 267.8
+        - 515.8
+        - 161.2
+      * - 4
+        - 305.5
+        - 604.4
+        - 177.4
+      * - 8
+        - 395.6
+        - 807.4
+        - 216.2
+
+   These are ``signoff sim signoff/paceguard.toml startup --corner C`` on the extracted cell, 2026-12-23. With
+   8 pF the row holds at every corner, but a later cut of the reference current by 1.6 times would bring slow_cold
+   to about 1290 us if the figure scales with the current, which misses 1000 us. That margin needs READY's edge
+   kept off the ramp-current wiring or a shorter READY delay, which this change does not make.
+
 Brown-out level far below the supply range at fast_hot
    READY stays high down to 0.635 V at fast_hot, 0.808 V at typ and 0.999 V at slow_cold (lowest of 20 samples),
    so the macro keeps pacing well below the 1.08 V minimum. Either the period and the safety rows must hold down to
@@ -464,6 +504,99 @@ Comparator inputs side by side
 Layout plot drew only cell frames
    With the rings drawn, ``make layout-plot`` drew each cell as an empty frame. The plot script set the view's
    hierarchy depth before it chose the plot's top cell, and it now sets the depth after that.
+
+Supply ripple shortens the period
+   On the drawn core before any hold, the ``ripple`` bench (``signoff sim signoff/paceguard.toml ripple --corner
+   typ``, 2026-12-23, run ripple_base_typ) gave a largest single-period change of 11.02 % at typ: 6.87 % with VDD as
+   a 10 kHz square between 1.08 and 1.32 V, 7.52 % with a 30 kHz sine, 1.99 % with a 1 kHz square and up to 11.02 %
+   after a single 1.32 to 1.08 V step 50 us before a crossing. pbias lags VDD, so every supply edge changes the
+   mirrors' VSG for tens of microseconds, and the 30 MOhm threshold string lets V_TH follow the kick.
+   ``pg_bias`` now holds pbias to VDD with C6 and V_TH to VSS with C7 (cap_cmim, drawn in the last row of the
+   cell). The sizes came from runs at typ on the extracted core (same command, 2026-12-23):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - C6 on pbias (pF)
+        - C7 on V_TH (pF)
+        - 10 kHz square (%)
+        - 30 kHz sine (%)
+        - 1 kHz square (%)
+        - Worst step (%)
+      * - none
+        - none
+        - 6.87
+        - 7.52
+        - 1.99
+        - 11.02
+      * - 2
+        - 2
+        - 2.84
+        - 1.10
+        - 2.44
+        - 5.70
+      * - 4
+        - 4
+        - 1.02
+        - 0.51
+        - 2.18
+        - 2.36
+      * - 4
+        - 8
+        - 0.79
+        - 0.59
+        - 2.20
+        - 0.63
+      * - 8
+        - 4
+        - 1.17
+        - 0.85
+        - 1.76
+        - 1.65
+
+   The V_TH hold sets the step cases and the pbias hold the 1 kHz square, whose 500 us halves alternate the
+   period by about 2 % while each oscillator period holds one supply edge at a drifting offset. The edges of that
+   square also fall inside the comparator's 20 us decision after a crossing, which the single steps (5 to 150 us
+   before a crossing) do not reach. C6 is 8 pF and C7 4 pF, because a larger pbias hold delays READY and so the
+   start-up figure (see Reference, "Start-up with the pbias hold"). The 4 and 8 pF row ran in a scratch tree of
+   this branch.
+
+   With C6 at 8 pF and C7 at 4 pF the row holds at typ (1.76 %) and fast_hot (1.78 %, the 10 kHz square) but
+   misses at slow_cold with 4.24 %, where a period of the 1 kHz square that holds one up edge is 4.24 % long and
+   the single steps 150 us before a crossing move the period by +1.90 and -2.20 % (``signoff sim ... ripple`` at
+   each corner, 2026-12-23, runs ripple_p8_t4_C). A run took 311 s of one thread at slow_cold, 242 s at typ and
+   170 s at fast_hot. The cause that remains is slow. The pbias hold leaves a few millivolts of each supply edge
+   across the mirrors, because pbias still sees about 0.2 pF to other nets, and the loop restores it with a time
+   constant that grows with the hold (about 130 us at slow_cold for 8 pF), so the integrated current error does
+   not shrink with C6. The ramp current and the threshold current share that error, which would cancel in
+   C·V_TH/I_R if V_TH followed its current, but C7 makes V_TH lag it by R·C7. A fix needs less pbias capacitance
+   to VSS or a V_TH hold matched to the loop, and the single steps need offsets inside the comparator's decision
+   window too. ``supply_ripple`` stays in ``signoff/pending`` until then.
+
+   The other rows of the core were run again on the held core (``signoff sim signoff/paceguard.toml BENCH
+   --corner C`` on the extracted cells, 2026-12-23):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Corner
+        - Figure
+      * - bias_loop
+        - typ, slow_cold
+        - gain_peak 0.31474, 0.31408
+      * - osc_supply
+        - slow_cold, fast_hot
+        - period_change_pct 0.91104, 0.66661
+      * - drift
+        - typ
+        - cold_ratio 1.0941, hot_ratio 0.92487
+      * - trim
+        - typ
+        - -28.983 %, +27.045 %, largest step 1.8744 %, monotonic (one rerun after a NaN stop at 1.28 ms)
+      * - startup
+        - typ, slow_cold, fast_hot
+        - settle_us 395.59, 807.36, 216.18
 
 Model
 -----
