@@ -137,6 +137,34 @@ Floating node in the electrode load
    The middle node of the load had no DC path, so the operating point failed over to a transient one. A 1 TOhm
    resistor from that node to VSS defines it.
 
+Pass switch left on with the core supply stalled
+   With VDD falling in 1 us to a plateau near 0.69 V at slow_cold, neither path turned the pass gate off: M8 still
+   held detect below the level at which M9 overpowers M4, and M6 could not overpower M4. The stalled bench
+   (``benches/stalled.sp``) finds each die's two hand-over levels by bisection to 1 mV, with the other path tied
+   off by a resistor on the level shifter's own node (``xlevelshift.detect`` or ``xlevelshift.in_n``) in the same
+   ngspice run. A path counts as off when the pass current is below 1 uA within 10 us after PULSE falls. Before
+   the fix, ``signoff sim signoff/paceguard.toml stalled --corner slow_cold,fast_hot -j 2 --samples 20``
+   (2026-12-23) gave an overlap of -25 to 19 mV and 2000 us on at slow_cold, and 31 to 86 mV at fast_hot. M7 went
+   from L 80u to 8u (about 3 uA during a pulse) and M8 from L 0.45u to 1.35u, which raised the detector's level to
+   0.91 V at slow_cold and 0.86 V at fast_hot. M5 and M6 went to W 4u and M3 and M4 to L 4u, which lowered the
+   driver's level to 0.61 V at slow_cold and 0.37 V at fast_hot. With 4 samples a corner the overlap is 288 to
+   306 mV at slow_cold and 481 to 502 mV at fast_hot, and the detector's highest level is 0.919 V, 161 mV below
+   1.08 V (same command with ``--samples 4``, 2026-12-23). The 20-sample runs on the new sizes and the typical
+   corner were not run.
+
+Driver level depends on when PULSE falls
+   PULSE falls halfway down the 1 us supply edge, so M6 turns the latch off with VDD still above the plateau. With
+   PULSE falling 6 us after VDD reached the plateau, the driver's level at slow_cold was 0.77 to 0.79 V on the
+   earlier sizes (two samples, scratch runs of the bench outside CI), about 0.1 V above the bench's figure. Keep
+   that much more overlap than the row asks.
+
+Search transients stopped on a NaN
+   About one transient in a thousand of the search stops on a NaN near the supply edge or during a slow latch flip
+   near a hand-over level. The search reruns such a transient at 0.9 and then 0.7 of its maximum step, and
+   ``benches/stalled.py`` prints the number of reruns and fails when a plateau stops on every attempt. Breakpoint
+   trains from pulse sources with a zero pulse width added no time points at all, and dense trains cost 17 s a
+   transient, so neither is used.
+
 Logic
 -----
 
