@@ -149,8 +149,10 @@ Pass switch left on with the core supply stalled
    0.91 V at slow_cold and 0.86 V at fast_hot. M5 and M6 went to W 4u and M3 and M4 to L 4u, which lowered the
    driver's level to 0.61 V at slow_cold and 0.37 V at fast_hot. With 4 samples a corner the overlap is 288 to
    306 mV at slow_cold and 481 to 502 mV at fast_hot, and the detector's highest level is 0.919 V, 161 mV below
-   1.08 V (same command with ``--samples 4``, 2026-12-23). At typ with 20 samples the overlap is 390 to 424 mV and
-   the pass switch is on for at most 0.025 us (``--corner typ --samples 20``, 2026-12-23).
+   1.08 V (same command with ``--samples 4``, 2026-12-23). With 20 samples the overlap is 280 to 306 mV at slow_cold
+   and 390 to 424 mV at typ, the pass switch is on for at most 0.029 us, and the detector's highest level is
+   0.920 V, 160 mV below 1.08 V (``--corner slow_cold --samples 20`` and ``--corner typ --samples 20``,
+   2026-12-23). fast_hot was run with 4 samples only.
 
 Output bench stopped at fast_hot after the resize
    With the new latch and detector sizes the output bench at fast_hot stops on a NaN at 111.101 ms, where VDD is
