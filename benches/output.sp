@@ -30,7 +30,7 @@ cpad electrode 0 5p
 
 .control
 save v(electrode) v(gate) v(vstim) v(balance_enable) i(vpass_current)
-tran 1u 111.3m 0 10u
+tran 10u 111.3m
 
 * count pulses with VSTIM up and VDD at 0
 meas tran case1_peak max v(electrode) from=0 to=1.9m

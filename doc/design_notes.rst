@@ -87,6 +87,11 @@ Start-up fault lost with the drawing
    slows its settling from 100 us on the schematic to 494 us. The start-up branch is still needed for slower
    supply ramps, which no bench covers yet. This fault stays in as a listed miss in ``signoff/pending``.
 
+   With pbias held to VDD by 8 pF the supply ramp no longer starts the loop by itself, and the slip is caught. In
+   a scratch copy with the patch applied, the ``startup`` bench gave 5000 us at slow_cold (the reference never
+   started within the 5 ms run), 1058 us at typ and 428 us at fast_hot (``signoff sim`` of 2026-12-23 on the
+   merge of the held core), so the fault is no longer a listed miss.
+
    A second planted slip, ``startup_kick_drain``, puts the start-up PMOS's drain on pbias instead of nbias, in the
    schematic and the layout script alike. While kick is low it then holds the PMOS mirror off, the loop never
    starts and kick is never charged. On the schematic at slow_cold the ramp current ended at 0.00008 nA, yet the

@@ -258,3 +258,123 @@ measured at 0, 37 and 70 C at each process. The table keeps its findings and wha
        trim refuses gets its interval at the nearest settings and a flag of its own.
      - ``agreement`` (model_agreement), with a planted fault that reverses the trim bus (model_trim_order);
        ``model`` (trim_accepts); ``tests/test_model.py``
+
+Review of the drawn core and the model
+--------------------------------------
+
+The drawn core, the model and a clean-clone CI run were read, and single blocks and the whole circuit were run
+again with the core supply moving inside and below its range. The plan was then changed (the pbias and V_TH holds,
+the stalled-supply hand-over, the idle budget of a fast die at body temperature), and the changed plan was read
+against these findings. Findings marked as not built yet are held in ``signoff/pending`` until their part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A 10 kHz square of VDD between 1.08 and 1.32 V shortened the drawn core's period by 6.8 % at fast_hot and
+       14 % at slow_cold, because pbias lags VDD and V_TH sits on a 30 MOhm string.
+     - Serious
+     - Partly fixed. pbias is held to VDD by 8 pF and V_TH to VSS by 4 pF. The worst single period now changes by
+       1.76 % at typ, 1.78 % at fast_hot and 4.24 % at slow_cold (``signoff sim`` on the extracted core,
+       2026-12-23), so the row stays open at slow_cold.
+     - ``ripple`` bench at every corner (supply_ripple); ``signoff/pending``
+   * - D2
+     - With VDD stalled near 0.7 V during a pulse, the pass switch stayed on and drew 2.7 mA from VSTIM, because
+       neither the detector nor the driver could turn the latch.
+     - Serious
+     - The latch's PMOS are longer, its input NMOS wider and the detector's NMOS longer, so that the detector holds
+       the pass gate off up to about 0.9 V and the driver turns it off down to about 0.62 V at slow_cold.
+     - ``stalled`` bench at every corner with 20 samples (stalled_on, handover_overlap); planted fault
+       levelshift_stall
+   * - D3
+     - A fast die at 37 C draws 248 nA from the core.
+     - Serious
+     - Not built yet.
+     - Idle current at 37 C on every die (later work)
+   * - D4
+     - The agreement row cannot see a trip-point error, since the model's delay is taken from the same transient.
+     - Serious
+     - Not built yet.
+     - ``agreement`` with delay figures from runs of their own (later work)
+   * - D5
+     - The schematic core runs 14 % fast against the drawn one.
+     - Serious
+     - Not built yet.
+     - A schematic-against-extracted period run (later work)
+   * - D6
+     - The rhigh rows were up to 126 um and the MIM array's centre 45 um from a substrate tap.
+     - Medium
+     - A ptap ring around each rhigh row and around the MIM array, with a bar down the array's middle gap. The
+       farthest rhigh point is now 26 um from a tap.
+     - DRC and LVS in ``pg_osc_core.toml``; ``trim`` and ``osc_supply`` on the extracted core
+   * - D7
+     - inn and inp ran side by side (9.8 fF), and out beside tail (9.9 fF).
+     - Medium
+     - inn, inp and tail are quiet tracks. The couplings are now 0.17 and 0.085 fF on the extracted comparator.
+     - Extraction in ``pg_osc_core.toml``
+   * - D8
+     - The jitter estimate types in its delay, code, count and period.
+     - Medium
+     - Not built yet.
+     - ``jitter`` (later work)
+   * - D9
+     - Fifteen of 26 one-line changes to the model, trim, jitter and flow code passed every test.
+     - Medium
+     - Not built yet for that code. The new measurement code of the ripple and stalled benches has known-answer
+       tests.
+     - ``tests/test_ripple.py``, ``tests/test_stalled.py``
+   * - D10
+     - The setup slack comes from the request clock, not the oscillator's domain.
+     - Medium
+     - Not built yet.
+     - ``logic_flow`` (later work)
+   * - D11
+     - The whole circuit with the logic on transistors was listed as a sign-off tool item.
+     - Minor
+     - Its pending reason now says that ngspice stops it.
+     - ``signoff/pending`` (logic_transistors_whole_circuit)
+   * - D12
+     - READY rises at 0.654 V at fast_hot, where the period is 2.6 % short of its 1.08 V value.
+     - Medium
+     - Not built yet. The model at the lowest level of each corner gave 297.47 ms at fast_hot
+       (``make brownout-floor`` before the holds, 2026-12-23), so the level is to get a floor near 0.9 V.
+     - ``signoff/pending`` (brownout_floor)
+   * - D13
+     - The note on the extracted capacitance blamed the wrong nets for the slow solver.
+     - Minor
+     - Corrected. The 284 floating rhigh bodies carry 1,116 of pg_bias's 2,701 capacitors, and without them the
+       default solver ran a 100 us deck in 5.4 s instead of 183.2 s.
+     - Design notes, "Extracted core too slow for the default solver"
+   * - P1
+     - A pbias hold can stop the reference from starting unseen, since the startup bench read its final value at
+       1.1 to 1.2 ms.
+     - Serious
+     - The startup bench runs to 5 ms and takes its final value from the last 0.5 ms. With the 8 pF hold the
+       figure is 807.36 us at slow_cold, and the start-up slip on VDD is now caught.
+     - ``startup`` at every corner (reference_startup); faults startup_kick_cap and startup_kick_drain
+   * - P2
+     - Stock cells on the full supply cannot meet the logic's budget at ff.
+     - Serious
+     - Not built yet.
+     - Idle current at 37 C on every die (later work)
+   * - P3
+     - A 10 mV plateau grid steps over 5 mV failure windows.
+     - Serious
+     - Each sample's two hand-over levels are found by bisection to 1 mV.
+     - ``stalled`` (handover_overlap)
+   * - P4
+     - The new benches could add about 110 CPU-minutes to CI.
+     - Medium
+     - The ripple cases run in one paced transient, and the stalled cases in one ngspice run a sample.
+     - CI time of the clean-clone run
+   * - P5
+     - A held V_TH averages opposite edges of a fast square.
+     - Medium
+     - Single full-range steps up and down at 5, 20, 50 and 150 us before a crossing.
+     - ``ripple`` (supply_ripple)

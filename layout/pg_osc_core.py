@@ -190,8 +190,9 @@ class Row:
         self.bottom = min(self.bottom, bbox.bottom - 0.5)
         self.x = x + pitch
 
-    def mim(self, size, top_net, bottom_net, gap=1.5):
+    def mim(self, size, top_net, bottom_net, gap=2.0):
         """A cap_cmim with its bottom plate on Metal5 and its top plate brought to a Metal5 island."""
+        # the gap keeps the top-plate strip 2 um from the next unit, beyond TopMetal1's 1.64 um spacing
         drawing = self.drawing
         x, y = self.x, self.y
         cell = drawing.pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
