@@ -87,10 +87,11 @@ Start-up fault lost with the drawing
    slows its settling from 100 us on the schematic to 494 us. The start-up branch is still needed for slower
    supply ramps, which no bench covers yet. This fault stays in as a listed miss in ``signoff/pending``.
 
-   With pbias held to VDD by 8 pF the supply ramp no longer starts the loop by itself, and the slip is caught. In
+   With pbias held to VDD by 8 pF the supply ramp no longer started the loop by itself, and the slip was caught. In
    a scratch copy with the patch applied, the ``startup`` bench gave 5000 us at slow_cold (the reference never
    started within the 5 ms run), 1058 us at typ and 428 us at fast_hot (``signoff sim`` of 2026-12-23 on the
-   merge of the held core), so the fault is no longer a listed miss.
+   merge of the held core). Without the holds the 5 ms bench gives 498.88 us with the slip against 493.30 us
+   without it at slow_cold, so the fault is a listed miss again.
 
    A second planted slip, ``startup_kick_drain``, puts the start-up PMOS's drain on pbias instead of nbias, in the
    schematic and the layout script alike. While kick is low it then holds the PMOS mirror off, the loop never
@@ -170,6 +171,10 @@ Start-up with the pbias hold
    to about 1290 us if the figure scales with the current, which misses 1000 us. That margin needs READY's edge
    kept off the ramp-current wiring or a shorter READY delay, which this change does not make.
 
+   The holds are not in the cell now (Oscillator, "Supply ripple shortens the period"). The 5 ms run and the final
+   value from its last 0.5 ms stay, and the cell without holds gives 267.96, 493.30 and 160.93 us at typ,
+   slow_cold and fast_hot (``signoff sim ... startup``, 2026-12-23).
+
 Brown-out level far below the supply range at fast_hot
    READY stays high down to 0.635 V at fast_hot, 0.808 V at typ and 0.999 V at slow_cold (lowest of 20 samples),
    so the macro keeps pacing well below the 1.08 V minimum. Either the period and the safety rows must hold down to
@@ -233,13 +238,17 @@ Pass switch left on with the core supply stalled
    1.08 V (same command with ``--samples 4``, 2026-12-23). With 20 samples the overlap is 280 to 306 mV at slow_cold
    and 390 to 424 mV at typ, the pass switch is on for at most 0.029 us, and the detector's highest level is
    0.920 V, 160 mV below 1.08 V (``--corner slow_cold --samples 20`` and ``--corner typ --samples 20``,
-   2026-12-23). fast_hot was run with 4 samples only.
+   2026-12-23). fast_hot was run with 4 samples only. These sizes are not in the cell yet, because the brown-out
+   bench did not finish with them (below).
 
 Output bench stopped at fast_hot after the resize
    With the new latch and detector sizes the output bench at fast_hot stops on a NaN at 111.101 ms, where VDD is
    lost during the last pulse, while the earlier sizes ran through there (98.62 %, 8.41 nA, ``signoff sim
    signoff/paceguard.toml output --corner fast_hot``, 2026-12-23). typ and slow_cold still meet their rows. The
-   three output rows are listed as pending at fast_hot until the bench gets reruns or pacing there.
+   bench now runs through ``benches/rerun.py``, with its output step raised from 1 to 10 us so that its maximum
+   step stays 10 us and a rerun can lower it. With that time-step history fast_hot ran through on its first
+   attempt and gave 98.62 %, 8.41 nA and no pulse, and typ 98.32 %, 0.23 nA and no pulse (``signoff sim``,
+   2026-12-23).
 
 Driver level depends on when PULSE falls
    PULSE falls halfway down the 1 us supply edge, so M6 turns the latch off with VDD still above the plateau. With
@@ -253,6 +262,15 @@ Search transients stopped on a NaN
    ``benches/stalled.py`` prints the number of reruns and fails when a plateau stops on every attempt. Breakpoint
    trains from pulse sources with a zero pulse width added no time points at all, and dense trains cost 17 s a
    transient, so neither is used.
+
+Brown-out bench too slow with the resized level shifter
+   With the resized latch and detector, the whole-circuit ``brownout`` bench had not finished after 30 minutes at
+   typ and at slow_cold in the clean-clone CI run of 2026-12-23 on commit ce88048, although the stalled rows were
+   met at every corner with 20 samples there. A scratch run at typ with the earlier level shifter and the held
+   core finished in 3 min 51 s with every dip row met, and one with the resized level shifter and no holds was
+   still running after 6 min of CPU (``signoff sim ... brownout --corner typ``, 2026-12-23). The cause is not found
+   yet. The level shifter keeps its earlier sizes until the brown-out bench runs with the new ones, so the stalled
+   rows are open in ``signoff/pending`` with the earlier sizes' figures.
 
 Logic
 -----
@@ -638,6 +656,12 @@ Supply ripple shortens the period
       * - startup
         - typ, slow_cold, fast_hot
         - settle_us 395.59, 807.36, 216.18
+
+   The trim row was not run at slow_cold on the held core before the clean-clone CI run on commit ce88048, which
+   gave a largest trim step of 2.12 % there against the 2 % row. In scratch runs at slow_cold the same core gave
+   2.12 % with the holds and 1.92 % without them (``signoff sim ... trim --corner slow_cold``, 2026-12-23). In that
+   CI run the ripple figure was 1.92 % at typ and 2.14 % at fast_hot, and slow_cold ran past its 30 minutes. The
+   holds are therefore not in the cell, and C6 and C7 are the first recorded attempt at the ripple row.
 
 Model
 -----

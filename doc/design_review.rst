@@ -280,16 +280,18 @@ against these findings. Findings marked as not built yet are held in ``signoff/p
      - A 10 kHz square of VDD between 1.08 and 1.32 V shortened the drawn core's period by 6.8 % at fast_hot and
        14 % at slow_cold, because pbias lags VDD and V_TH sits on a 30 MOhm string.
      - Serious
-     - Partly fixed. pbias is held to VDD by 8 pF and V_TH to VSS by 4 pF. The worst single period now changes by
-       1.76 % at typ, 1.78 % at fast_hot and 4.24 % at slow_cold (``signoff sim`` on the extracted core,
-       2026-12-23), so the row stays open at slow_cold.
+     - Not fixed yet. Holding pbias to VDD by 8 pF and V_TH to VSS by 4 pF left 1.92 % at typ and 2.14 % at
+       fast_hot in the clean-clone CI run on commit ce88048 (4.24 % at slow_cold in a scratch run), and raised the
+       largest trim step at slow_cold to 2.12 %, so the holds are not in the cell. Two attempts are recorded.
      - ``ripple`` bench at every corner (supply_ripple); ``signoff/pending``
    * - D2
      - With VDD stalled near 0.7 V during a pulse, the pass switch stayed on and drew 2.7 mA from VSTIM, because
        neither the detector nor the driver could turn the latch.
      - Serious
-     - The latch's PMOS are longer, its input NMOS wider and the detector's NMOS longer, so that the detector holds
-       the pass gate off up to about 0.9 V and the driver turns it off down to about 0.62 V at slow_cold.
+     - Not in the cell yet. With the latch's PMOS longer, its input NMOS wider and the detector's NMOS longer, the
+       detector held the pass gate off up to about 0.9 V and the driver turned it off down to about 0.62 V at
+       slow_cold, and both rows were met at every corner with 20 samples in the CI run on ce88048. The brownout
+       bench then ran past 30 minutes at typ and slow_cold, so the cell keeps its earlier sizes until it runs.
      - ``stalled`` bench at every corner with 20 samples (stalled_on, handover_overlap); planted fault
        levelshift_stall
    * - D3
@@ -355,8 +357,9 @@ against these findings. Findings marked as not built yet are held in ``signoff/p
      - A pbias hold can stop the reference from starting unseen, since the startup bench read its final value at
        1.1 to 1.2 ms.
      - Serious
-     - The startup bench runs to 5 ms and takes its final value from the last 0.5 ms. With the 8 pF hold the
-       figure is 807.36 us at slow_cold, and the start-up slip on VDD is now caught.
+     - The startup bench runs to 5 ms and takes its final value from the last 0.5 ms. With an 8 pF hold the
+       figure was 807.36 us at slow_cold and the start-up slip on VDD was caught. Without it the figure is
+       493.30 us and that slip is a listed miss again.
      - ``startup`` at every corner (reference_startup); faults startup_kick_cap and startup_kick_drain
    * - P2
      - Stock cells on the full supply cannot meet the logic's budget at ff.

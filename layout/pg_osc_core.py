@@ -562,7 +562,6 @@ def draw_bias():
     degeneration, threshold = 88, 188
     segment = (0.5, 50.0)
     kick_cap, delay_cap = 11.0, 18.0
-    hold_pbias, hold_vth = 73.3, 51.8
     ramp_stack = 5
     beta_units = 8
 
@@ -598,8 +597,7 @@ def draw_bias():
         ("vdd", [mos("MP7", "nbias", "kick", "vdd"), mos("MP11", "vdd_low", "vdd", "delay"),
                  mos("MP12", "settled", "delay", "vdd"), mos("MP13", "ready", "settled", "vdd"), ("gap", 2.0),
                  mos("MP9", "shifted", "shifted", "vdd")]),
-        (None, [("mim", kick_cap, "kick", "vss"), ("mim", delay_cap, "delay", "vss"),
-                ("mim", hold_pbias, "pbias", "vdd"), ("mim", hold_vth, "vth", "vss")]),
+        (None, [("mim", kick_cap, "kick", "vss"), ("mim", delay_cap, "delay", "vss")]),
     ]
     rows(drawing, plan, ["vdd", "vss", "iramp", "vth", "pbias", "ready"])
     resistor_ring(drawing)

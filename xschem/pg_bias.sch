@@ -190,20 +190,3 @@ C {devices/lab_pin.sym} 3180 700 0 0 {name=l102 lab=settled}
 C {devices/lab_pin.sym} 3220 730 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 3220 700 0 1 {name=l104 lab=vss}
 T {minimum L leaks 6 pA while off} 3250 680 0 0 0.2 0.2 {}
-T {Holds} -20 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 20 1100 0 0 {name=C6 model=cap_cmim w=73.3e-6 l=73.3e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1070 0 0 {name=l105 lab=pbias}
-C {devices/lab_pin.sym} 20 1130 0 0 {name=l106 lab=vdd}
-T {8 pF, 40 times the 0.2 pF that
-pbias sees to other nets, so a 240 mV
-supply edge leaves about 6 mV across
-the mirrors' VSG (4 pF left 2.4%
-period steps at typ)} 60 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1100 0 0 {name=C7 model=cap_cmim w=51.8e-6 l=51.8e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1070 0 0 {name=l107 lab=vth}
-C {devices/lab_pin.sym} 420 1130 0 0 {name=l108 lab=vss}
-T {4 pF, 70 times V_TH's 57 fF of
-wiring to VSS: the comparator and
-supply kicks stay near 1 mV, and the
-30 MOhm string settles it in 120 us,
-a quarter of the period} 460 1080 0 0 0.2 0.2 {}
