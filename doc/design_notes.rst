@@ -266,7 +266,7 @@ Search transients stopped on a NaN
 Brown-out bench too slow with the resized level shifter
    With the resized latch and detector, the whole-circuit ``brownout`` bench had not finished after 30 minutes at
    typ and at slow_cold in the clean-clone CI run of 2026-12-23 on commit ce88048, although the stalled rows were
-   met at every corner with 20 samples there. A scratch run at typ with the earlier level shifter and the held
+   met there (at typ alone, where the rows then ran, with 20 samples). A scratch run at typ with the earlier level shifter and the held
    core finished in 3 min 51 s with every dip row met, and one with the resized level shifter and no holds was
    still running after 6 min of CPU (``signoff sim ... brownout --corner typ``, 2026-12-23). The cause is not found
    yet. The level shifter keeps its earlier sizes until the brown-out bench runs with the new ones, so the stalled

@@ -290,8 +290,9 @@ against these findings. Findings marked as not built yet are held in ``signoff/p
      - Serious
      - Not in the cell yet. With the latch's PMOS longer, its input NMOS wider and the detector's NMOS longer, the
        detector held the pass gate off up to about 0.9 V and the driver turned it off down to about 0.62 V at
-       slow_cold, and both rows were met at every corner with 20 samples in the CI run on ce88048. The brownout
-       bench then ran past 30 minutes at typ and slow_cold, so the cell keeps its earlier sizes until it runs.
+       slow_cold. Both rows were met with 20 samples at typ in the CI run on ce88048, where they ran at typ alone,
+       and at slow_cold in a scratch run. The brownout bench then ran past 30 minutes at typ and slow_cold, so the
+       cell keeps its earlier sizes until it runs.
      - ``stalled`` bench at every corner with 20 samples (stalled_on, handover_overlap); planted fault
        levelshift_stall
    * - D3

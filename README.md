@@ -35,6 +35,13 @@ benches run the logic as its synthesised gate netlist in Icarus, and the idle cu
 transistor netlist held in reset. The interval rows are the model's, fed by block figures of the extracted core.
 `signoff/pending` names each open item with its best figure and the run behind it.
 
+Three rows have been added since that run and are open in `signoff/pending`: the period under core supply ripple
+(supply_ripple, the `ripple` bench), and the pass switch's on-time and the hand-over overlap of the level shifter
+with the core supply stalled during a pulse (stalled_on and handover_overlap, the `stalled` bench, 20 samples at
+every corner). The drawn core now has substrate tap rings and quiet comparator tracks, and its supply figure in the
+second table reads 0.971 % at slow_cold in the clean-clone CI run on commit ce88048. The planted level-shifter
+slip (levelshift_stall) was caught in that run.
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Refractory interval after trim, both ends of the core supply, with mismatch (model) | at least 300, at most 390 | 310.56 | ms | fast_hot vdd=1.08 sample 10 | 310.56 | 374.07 | met |
