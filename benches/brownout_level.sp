@@ -47,12 +47,6 @@ xclock clock clock_in vdd_logic 0 sg13g2_buf_1
 xdata_one data_one data_one_in vdd_logic 0 sg13g2_buf_1
 xdata_zero data_zero data_zero_in vdd_logic 0 sg13g2_buf_1
 
-* Add a breakpoint every 50 ps for 8 ns after each bench edge, on nodes of their own, so that the solver steps
-* finely through the switching of the flip-flops.
-vstep_clock_rise step_clock_rise 0 pulse(0 1m 20u 50p 50p 0 100p 80)
-vstep_clock_fall step_clock_fall 0 pulse(0 1m 30u 50p 50p 0 100p 80)
-vstep_data step_data 0 pulse(0 1m 40u 50p 50p 0 100p 80)
-
 * One flip-flop takes a 1 and one a 0; afterwards each data input holds the opposite value, so only the slave
 * latch keeps the state through a dip.
 xhold_one q_one clock data_one vdd_logic vdd_logic 0 sg13g2_dfrbpq_1

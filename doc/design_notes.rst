@@ -131,6 +131,16 @@ Brown-out level bench ran to 4.8 ms
    the 0.125 V dip that lost them at 1 us, and its margin rose from 0.679 to 0.704 V (``signoff sim ...
    brownout_level --samples 20``, 2026-12-23).
 
+Breakpoint trains that added no time points
+   The level bench had three pulse sources, each meant to put a breakpoint every 50 ps for 8 ns after a flip-flop
+   edge. Their pulse width was zero, and ngspice 45 then adds almost no points. In a scratch deck with only such
+   sources, 8 ns of a zero-width train held 15 time points and a train with 1 ps of width 1,443 (2026-12-24). With
+   the 1 ps width the bench gave the same levels, margins and held dips at typ for two samples (0.78596 to 0.78618 V
+   down, 0.82254 to 0.82469 V up, margin 0.69754 to 0.69969 V) and took 67 s against 37 s (``signoff sim ...
+   brownout_level --corner typ --samples 2 -j 1``, runs bl_typ_now and bl_typ_pw, 2026-12-24). The flip-flops
+   resolve their edges on the solver's own step control, so the trains were removed, and the bench without them
+   gave the same figures and held dips in 38 s (run bl_typ_none).
+
 Start-up with the pbias hold
    A hold on pbias must be pulled down by the start-up branch before the mirrors conduct. With C6 at 4 pF the
    kick node reached VDD about 50 us after pbias had reached its final value at slow_cold (scratch run of the
@@ -515,6 +525,13 @@ Extracted core too slow for the default solver
    s with every capacitor. Both configurations therefore add ``klu`` to their options. KLU must stay out of any
    .noise analysis. On commit 6df8e20, before the tap rings, the count was the same and the floating nets held
    1,571.8 fF.
+
+   The strings still carry their distributed capacitance, because the kit's rhigh model (r3_cmc) puts the
+   body's area and edge capacitance on its bulk terminal, half at each end. An AC run of one 0.5 by 50 um segment
+   with both ends driven together gave 4.86 fF to the bulk terminal at res_typ (a scratch deck, 2026-12-24), so the
+   284 segments of ``pg_bias`` carry about 1,380 fF to VSS in the model, close to the 1,122.8 fF that the
+   extraction puts between the floating bodies and VSS. The extracted netlist therefore keeps the strings'
+   capacitance, and the floating bodies' own share reaches no circuit net, so it is not counted twice.
 
 Layout
 ------

@@ -352,7 +352,8 @@ against these findings. Findings marked as not built yet are held in ``signoff/p
      - The note on the extracted capacitance blamed the wrong nets for the slow solver.
      - Minor
      - Corrected. The 284 floating rhigh bodies carry 1,116 of pg_bias's 2,701 capacitors, and without them the
-       default solver ran a 100 us deck in 5.4 s instead of 183.2 s.
+       default solver ran a 100 us deck in 5.4 s instead of 183.2 s. The kit's rhigh model carries the bodies'
+       capacitance on its bulk terminal (4.86 fF a segment in a scratch AC run), so the strings keep it.
      - Design notes, "Extracted core too slow for the default solver"
    * - P1
      - A pbias hold can stop the reference from starting unseen, since the startup bench read its final value at
