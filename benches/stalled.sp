@@ -33,6 +33,7 @@ rdriver_off xlevelshift.in_n 0 1e15
 .control
 save v(vdd) v(pulse) i(vpass_current) i(vlevel_stim)
 let tran_stop = 2.301m
+let pulse_end = 301u
 let tran_max = 5u
 .endc
 .include stalled_search.inc

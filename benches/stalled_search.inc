@@ -2,7 +2,8 @@
 
 * The deck around this file names the plateau parameter plateau, the path switches rdetector_off and rdriver_off,
 * the nodes vdd and pulse, the pass current i(vpass_current) and the level shifter's supply current
-* i(vlevel_stim), and sets tran_stop and tran_max before the first transient.
+* i(vlevel_stim), and sets tran_stop, tran_max and pulse_end (the time by which PULSE has fallen) before the first
+* transient.
 * Every value that must outlive a transient is kept in the const plot, because each tran makes a new current plot
 * and a plain let would write into it. The values are created by plain lets before the first transient, while
 * const is still the current plot, since let creates no new vector in a plot that it names.
@@ -40,6 +41,8 @@ let driver_ohm = 0
 let attempt = 0
 let max_step = 0
 let finished = 0
+let early = 0
+let decide_time = pulse_end + off_limit
 
 * Phase 0 is the grid with both paths, phase 1 the driver alone (detector's node tied low) and phase 2 the
 * detector alone (M6's gate tied low). Each pass of the loop settles one plateau.
@@ -60,7 +63,9 @@ while const.phase lt 3
   end
 
   * Run the plateau, and run it again with a shorter maximum step if it stops short, since a stop on a NaN
-  * depends on where the steps fall.
+  * depends on where the steps fall. A search transient halts off_limit after PULSE has fallen, and ends there when
+  * the pass current is still above its limit, because the path then counts as on whatever follows. Otherwise it
+  * resumes and runs to the end, so that a later turn-on is still seen.
   let const.attempt = 0
   let const.finished = 0
   while const.attempt lt const.attempts
@@ -75,7 +80,23 @@ while const.phase lt 3
     reset
     alter rdetector_off = $&const.detector_ohm
     alter rdriver_off = $&const.driver_ohm
+    delete all
+    if const.phase gt 0
+      stop when time > $&const.decide_time
+    end
     tran 100n $&const.tran_stop 0 $&const.max_step
+    let decided = 0
+    if const.phase gt 0
+      let last_index = length(time) - 1
+      if time[last_index] gt const.decide_time
+        if i(vpass_current)[last_index] gt const.current_limit
+          let decided = 1
+        else
+          delete all
+          resume
+        end
+      end
+    end
     let const.runs = const.runs + 1
     let last_index = length(time) - 1
     let end_time = time[last_index]
@@ -83,6 +104,13 @@ while const.phase lt 3
       let const.finished = 1
       let const.attempt = const.attempts
     else
+      if decided eq 1
+        let const.finished = 1
+        let const.attempt = const.attempts
+        let const.early = const.early + 1
+      end
+    end
+    if const.finished eq 0
       echo "stalled_search: rerun: transient at plateau $&const.level V stopped at $&end_time s with a maximum step of $&const.max_step s"
       let const.reruns = const.reruns + 1
       let const.attempt = const.attempt + 1
@@ -111,6 +139,12 @@ while const.phase lt 3
   end
   if pulse_peak lt const.pulse_least
     let valid = 0
+  end
+  if decided eq 1
+    if pulse_fall gt const.pulse_end
+      let valid = 0
+      echo "Error: stalled_search: PULSE fell at $&pulse_fall s, after pulse_end, so the halt came too early"
+    end
   end
 
   * time the pass current above its limit after PULSE falls
@@ -159,7 +193,7 @@ while const.phase lt 3
       else
         let const.low = const.level
       end
-      echo "stalled_search: driver alone at $&const.level V, on for $&on_time s, off $&is_off"
+      echo "stalled_search: driver alone at $&const.level V, on for $&on_time s, off $&is_off, halted $&decided"
       if (const.high - const.low) le const.resolution
         let const.driver_level = const.high
         let const.phase = 2
@@ -172,7 +206,7 @@ while const.phase lt 3
       else
         let const.high = const.level
       end
-      echo "stalled_search: detector alone at $&const.level V, on for $&on_time s, off $&is_off"
+      echo "stalled_search: detector alone at $&const.level V, on for $&on_time s, off $&is_off, halted $&decided"
       if (const.high - const.low) le const.resolution
         let const.detector_level = const.low
         let const.phase = 3
@@ -182,7 +216,7 @@ while const.phase lt 3
 end
 
 * print the figures, or fail
-echo "stalled_search: $&const.runs transients, $&const.reruns of them reruns after a stop"
+echo "stalled_search: $&const.runs transients, $&const.reruns of them reruns after a stop, $&const.early halted once on"
 if const.invalid gt 0
   echo "Error: stalled_search: $&const.invalid plateaus gave no valid pulse, so no figure is printed"
 else

@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 220 -270 0 1 {name=p14 lab=latch_n}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=p15 lab=latch}
 C {devices/lab_pin.sym} 220 -330 0 1 {name=p16 lab=vstim}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=p17 lab=vstim}
-T {L 2u: weak load, so the inputs flip it at 1.08 V} 270 -320 0 0 0.2 0.2 {}
+T {L 2u: weak load, so M6 turns the latch off with VDD near 0.65 V at slow_cold. L 4u slowed the whole circuit tenfold} 270 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=M4 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=p18 lab=latch}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=p19 lab=latch_n}
@@ -39,7 +39,8 @@ C {devices/lab_pin.sym} 180 100 0 0 {name=p23 lab=in}
 C {devices/lab_pin.sym} 220 130 0 1 {name=p24 lab=vss}
 C {devices/lab_pin.sym} 220 100 0 1 {name=p25 lab=vss}
 T {W 2u: sinks several times the load current at 1.08 V gate drive} 270 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=M6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=M6 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W 4u: overpowers M4 with VDD near 0.65 V at slow_cold once PULSE has fallen} 270 280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 270 0 1 {name=p26 lab=latch}
 C {devices/lab_pin.sym} 180 300 0 0 {name=p27 lab=in_n}
 C {devices/lab_pin.sym} 220 330 0 1 {name=p28 lab=vss}
@@ -54,13 +55,13 @@ C {devices/lab_pin.sym} 920 -270 0 1 {name=p32 lab=detect}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=p33 lab=gate}
 C {devices/lab_pin.sym} 920 -330 0 1 {name=p34 lab=vstim}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=p35 lab=vstim}
-T {L 80u: about 0.4 uA, drawn only while the pass gate is low} 970 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -100 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {L 80u: about 0.4 uA, drawn only while the pass gate is low. L 8u to 40u slowed the whole circuit up to tenfold} 970 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -100 0 0 {name=M8 l=3u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -130 0 1 {name=p36 lab=detect}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=p37 lab=vdd}
 C {devices/lab_pin.sym} 920 -70 0 1 {name=p38 lab=vss}
 C {devices/lab_pin.sym} 920 -100 0 1 {name=p39 lab=vss}
-T {Holds detect low while VDD is above its threshold} 970 -120 0 0 0.2 0.2 {}
+T {W 0.3u L 3u: M7 outpulls it below about 0.85 V at slow_cold, so the hold overlaps the turn-off} 970 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=M9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 70 0 1 {name=p40 lab=latch}
 C {devices/lab_pin.sym} 880 100 0 0 {name=p41 lab=detect}
