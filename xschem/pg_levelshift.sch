@@ -72,6 +72,10 @@ C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=C2 model=cap_cmim w=5e-6 l=5e-6 m=1
 C {devices/lab_pin.sym} 900 270 0 1 {name=p44 lab=vstim}
 C {devices/lab_pin.sym} 900 330 0 1 {name=p45 lab=detect}
 T {37 fF: detect follows VSTIM while VDD is still at 0} 970 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=C3 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 470 0 1 {name=p70 lab=detect}
+C {devices/lab_pin.sym} 900 530 0 1 {name=p71 lab=vss}
+T {37 fF: halves the kick of M7's channel onto detect, which tripped the weak M8 as a dip began at fast_hot} 970 480 0 0 0.2 0.2 {}
 T {Pass gate driver} 1500 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -300 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -270 0 1 {name=p46 lab=drive1}
