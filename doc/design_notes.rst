@@ -237,13 +237,14 @@ Pass switch left on with the core supply stalled
    moves only the devices that the hand-over needs and that the whole circuit tolerates. M6 is W 4u, so it
    overpowers M4 at a lower VDD and the driver's level falls. M8 is W 0.3u L 3u, so M7's 0.4 uA lifts detect at a
    higher VDD and the detector's level rises. C3, 37 fF from detect to VSS, keeps that weak M8 from being tripped
-   as a dip begins (below). M3, M4, M5 and M7 keep their earlier sizes. M5 stays at W 2u, because
-   with M5 at W 4u the brown-out bench counted one pulse after a dip at typ (dip_pulses 1) and with W 2u none
+   as a dip begins (below). M3, M4, M5 and M7 keep their earlier sizes. M5 stays at W 2u, because with M5 at W 4u
+   and before C3 the brown-out bench counted one pulse after a dip at typ (dip_pulses 1) and with W 2u none
    (``signoff sim signoff/paceguard.toml brownout --corner typ``, 2026-12-24). Which dip gave that pulse was not
    traced.
 
    The table gives ``signoff sim signoff/paceguard.toml stalled --corner CORNER --samples 20 -j 1`` (2026-12-24)
-   on the cell as it is now, as ranges over the 20 samples.
+   on the cell as it is now, as ranges over the 20 samples. Every sample ran through, one at slow_cold after one
+   rerun.
 
    .. list-table::
       :header-rows: 1
@@ -254,24 +255,29 @@ Pass switch left on with the core supply stalled
         - Overlap (mV)
         - Longest on-time (us)
       * - typ
-        - 0.497 to 0.517
-        - 0.807 to 0.830
-        - 291.2 to 329.9
-        - 0.027
+        - 0.495 to 0.516
+        - 0.806 to 0.830
+        - 290.6 to 329.9
+        - 0.104
       * - slow_cold
         - 0.637 to 0.655
-        - 0.844 to 0.867
-        - 193.0 to 225.2
-        - 0.047
+        - 0.844 to 0.866
+        - 192.5 to 224.7
+        - 0.249
       * - fast_hot
-        - 0.391 to 0.414
+        - 0.392 to 0.414
         - 0.766 to 0.790
-        - 354.5 to 397.7
-        - 0.023
+        - 353.8 to 397.0
+        - 0.021
 
-   The detector's highest level is 0.867 V at slow_cold, 213 mV below the 1.08 V supply minimum, so M8 holds the
-   detector off during every pulse at a valid supply. The level shifter draws at most 0.09 pA from VSTIM on the
-   plateaus after PULSE falls (levelshift_stim_na at slow_cold).
+   The detector's highest level is 0.866 V at slow_cold, 214 mV below the 1.08 V supply minimum, so M8 holds the
+   detector off during every pulse at a valid supply. The level shifter draws at most 0.08 pA from VSTIM on the
+   plateaus after PULSE falls at slow_cold (levelshift_stim_na) and 0.15 pA at fast_hot.
+
+   The planted slip (``tests/faults/levelshift_stall.patch``, M9's drain on latch_n) applies to the cell as it is
+   now, and on a patched copy ``signoff sim signoff/paceguard.toml stalled --corner slow_cold --samples 4 -j 1``
+   gave a stalled_on of 2000.3 us on every sample and an overlap of -650 to -641 mV (2026-12-24), so stalled_on
+   catches it.
 
 Output bench stopped at fast_hot after the resize
    With the new latch and detector sizes the output bench at fast_hot stops on a NaN at 111.101 ms, where VDD is
@@ -280,10 +286,9 @@ Output bench stopped at fast_hot after the resize
    bench now runs through ``benches/rerun.py``, with its output step raised from 1 to 10 us so that its maximum
    step stays 10 us and a rerun can lower it. With that time-step history fast_hot ran through on its first
    attempt and gave 98.62 %, 8.41 nA and no pulse, and typ 98.32 %, 0.23 nA and no pulse (``signoff sim``,
-   2026-12-23).
-   With the cell as it is now, the bench gives a leading-edge amplitude of 98.32 % and 0.23 nA of leakage at typ,
-   97.86 % and 0.0007 nA at slow_cold and 98.62 % and 8.41 nA at fast_hot, with no unpowered pulse and no rerun
-   (``signoff sim signoff/paceguard.toml output --corner typ,slow_cold,fast_hot -j 1``, 2026-12-24).
+   2026-12-23). With the cell as it is now, the bench gives a leading-edge amplitude of 98.32 % and 0.23 nA of
+   leakage at typ, 97.86 % and 0.0007 nA at slow_cold and 98.62 % and 8.41 nA at fast_hot, with no unpowered pulse
+   and no rerun (``signoff sim signoff/paceguard.toml output --corner typ,slow_cold,fast_hot -j 1``, 2026-12-24).
 
 Driver level depends on when PULSE falls
    PULSE falls halfway down the 1 us supply edge, so M6 turns the latch off with VDD still above the plateau. With
@@ -313,14 +318,32 @@ Dip pulse at fast_hot with the weak M8
 Stalled bench cost
    One sample runs 33 transients, 11 on the plateau grid and 11 in each search. Most of a transient's cost comes
    before and at the supply edge, so a shorter plateau would save little even if the bench allowed it: a grid
-   transient at 0.7 V took 290 time points up to 300 us, 733 within the 1 us supply edge and 381 on the 2 ms
-   plateau (sample 1 at slow_cold, 2026-12-24). A search transient now halts 10 us after PULSE has fallen (at
+   transient at 0.7 V took about 300 time points up to 300 us, 733 within the 1 us supply edge and 381 on the 2 ms
+   plateau (sample 1 at slow_cold on an interim cell with M7 at L 8u, 2026-12-24). A search transient now halts 10 us after PULSE has fallen (at
    311 us, pulse_end plus off_limit) and ends there when the pass current is still above 1 uA, because the path
    then counts as on whatever follows. Otherwise it resumes and runs to the end, so that a switch that turns on
    again later is still seen. Every decision and figure is unchanged: sample 1 at slow_cold gave the same five
-   figures and the same on-time for every search transient that turned the switch off, with the old and the new
-   search. The halt ends 8 to 11 of the 22 search transients early, and on the first resize it cut one sample's
-   time points by 7.6 % and its Newton iterations by 5.5 %. @COST@
+   figures, the same grid on-times and the same on-time for every search transient that turned the switch off,
+   with the old and the new search. The halt ends 8 to 11 of the 22 search transients early.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sample 1 at slow_cold, cell as it is now
+        - Old search
+        - New search
+      * - CPU of one thread, two runs each (s)
+        - 16.6 and 15.1
+        - 14.9 and 13.8
+      * - Newton iterations
+        - 112,671
+        - 103,607
+      * - Time points
+        - 34,857
+        - 30,827
+
+   The deck as stalled.py writes it was run by hand with each search include (2026-12-24). The saving is about
+   9 % of CPU, close to the machine's noise between runs, and 8 % of the iterations.
 
    The plateau grid cannot bracket the two searches. It runs with both paths, so on a die that meets the rows every
    grid plateau turns the switch off and bounds neither level. Only a grid plateau that leaves the switch on bounds
@@ -329,8 +352,8 @@ Stalled bench cost
 
 Brown-out bench too slow with the resized level shifter
    With the first resize, the whole-circuit ``brownout`` bench had not finished after 30 minutes at typ and at
-   slow_cold in the clean-clone CI run of 2026-12-23 on commit ce88048. The deck's pacing is not the cause. The
-   time is lost while the circuit idles after power-up, long before the first dip: in a copy of the typ deck that
+   slow_cold in the clean-clone CI run of 2026-12-23 on commit ce88048. The deck paces every size set alike, so the
+   cause lies in the circuit. The time is lost while the circuit idles after power-up, long before the first dip: in a copy of the typ deck that
    benches/rerun.py wrote, with ``rusage`` printed every 100 us, each 100 us after the supply ramp took about
    14,000 Newton iterations for 300 time points, and the first 400 us took 45,570 iterations against 4,750 with
    the earlier sizes (2026-12-24). The output stage alone, idle for 2 ms in the stalled bench's circuit at typ,
@@ -386,7 +409,7 @@ Brown-out bench too slow with the resized level shifter
    at the supply edge on 6 of its first 11 plateaus, each on all three attempts. The cell therefore keeps the L 2u
    load and the L 80u M7, and raises the detector's level with a weaker M8 (above).
 
-   With the cell as it is now, the bench finishes at every corner with every dip row met and no rerun
+   With the cell as it is now, C3 included, the bench finishes at every corner with every dip row met and no rerun
    (``signoff sim signoff/paceguard.toml brownout --corner CORNER -j 1``, 2026-12-24). CPU is of one thread, and
    the earlier sizes' figures are those of "Brown-out bench slow at typ". These runs shared the machine with other
    work, so the seconds carry a few tens of percent of noise.
@@ -401,21 +424,21 @@ Brown-out bench too slow with the resized level shifter
         - overlap_ns
         - reset_seen
       * - typ
-        - 340
+        - 335
         - 253
         - 0
         - 0
         - 1
       * - slow_cold
-        - 470
+        - 421
         - 351
         - 0
         - 0
         - 1
       * - fast_hot
-        - 150
+        - 149
         - 110
-        - 1
+        - 0
         - 0
         - 1
 
