@@ -319,12 +319,12 @@ Stalled bench cost
    One sample runs 33 transients, 11 on the plateau grid and 11 in each search. Most of a transient's cost comes
    before and at the supply edge, so a shorter plateau would save little even if the bench allowed it: a grid
    transient at 0.7 V took about 300 time points up to 300 us, 733 within the 1 us supply edge and 381 on the 2 ms
-   plateau (sample 1 at slow_cold on an interim cell with M7 at L 8u, 2026-12-24). A search transient now halts 10 us after PULSE has fallen (at
-   311 us, pulse_end plus off_limit) and ends there when the pass current is still above 1 uA, because the path
-   then counts as on whatever follows. Otherwise it resumes and runs to the end, so that a switch that turns on
-   again later is still seen. Every decision and figure is unchanged: sample 1 at slow_cold gave the same five
-   figures, the same grid on-times and the same on-time for every search transient that turned the switch off,
-   with the old and the new search. The halt ends 8 to 11 of the 22 search transients early.
+   plateau (sample 1 at slow_cold on an interim cell with M7 at L 8u, 2026-12-24). A search transient now halts 10 us
+   after PULSE has fallen (at 311 us, pulse_end plus off_limit) and ends there when the pass current is still above
+   1 uA, because the path then counts as on whatever follows. Otherwise it resumes and runs to the end, so that a
+   switch that turns on again later is still seen. Every decision and figure is unchanged: sample 1 at slow_cold gave
+   the same five figures, the same grid on-times and the same on-time for every search transient that turned the
+   switch off, with the old and the new search. The halt ends 8 to 11 of the 22 search transients early.
 
    .. list-table::
       :header-rows: 1
@@ -353,12 +353,12 @@ Stalled bench cost
 Brown-out bench too slow with the resized level shifter
    With the first resize, the whole-circuit ``brownout`` bench had not finished after 30 minutes at typ and at
    slow_cold in the clean-clone CI run of 2026-12-23 on commit ce88048. The deck paces every size set alike, so the
-   cause lies in the circuit. The time is lost while the circuit idles after power-up, long before the first dip: in a copy of the typ deck that
-   benches/rerun.py wrote, with ``rusage`` printed every 100 us, each 100 us after the supply ramp took about
-   14,000 Newton iterations for 300 time points, and the first 400 us took 45,570 iterations against 4,750 with
-   the earlier sizes (2026-12-24). The output stage alone, idle for 2 ms in the stalled bench's circuit at typ,
-   took 4,284 iterations with the first resize and 4,273 with the earlier sizes, so the slowdown needs the whole
-   circuit around the level shifter. Where it arises inside the simulator was not traced.
+   cause lies in the circuit. The time is lost while the circuit idles after power-up, long before the first dip: in
+   a copy of the typ deck that benches/rerun.py wrote, with ``rusage`` printed every 100 us, each 100 us after the
+   supply ramp took about 14,000 Newton iterations for 300 time points, and the first 400 us took 45,570 iterations
+   against 4,750 with the earlier sizes (2026-12-24). The output stage alone, idle for 2 ms in the stalled bench's
+   circuit at typ, took 4,284 iterations with the first resize and 4,273 with the earlier sizes, so the slowdown
+   needs the whole circuit around the level shifter. Where it arises inside the simulator was not traced.
 
    The table gives the first 400 us of that typ deck with one group of sizes changed at a time (ngspice
    ``rusage``, 2026-12-24).
