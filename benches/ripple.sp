@@ -42,16 +42,33 @@ let low = 1.08
 let high = 1.32
 let middle = 1.2
 stop when time > 1.4999m
-tran 2u 200m
+* An output step of 1 us, not 2 us: with 2 us the shielded core stopped on the all-NaN solution 27 us into the
+* run at typ, and rerun.py's maximum steps of 0.9 and 0.7 of the output step do not bind that early, so every
+* rerun stopped at the same time point.
+tran 1u 200m
+
+* Every wait checks that the transient reached its poll time. After a stop on the all-NaN solution each resume
+* returns at once, so a wait that only counted clock edges spun until the bench's time-out instead of handing the
+* stop to rerun.py. A stop reached within half a poll of its time is taken as reached.
 
 * Wait for three clock edges at 1.2 V
 let needed = 3
 let count = 0
+let deadline = settle + 10m
 while count < needed - 0.5
   delete all
   let tpoll = time[length(time)-1] + poll
   stop when time > $&tpoll
   resume
+  let last = time[length(time)-1]
+  if last < tpoll - 0.5 * poll
+    echo "ripple: the transient stopped at $&last s"
+    quit
+  end
+  if last > deadline
+    echo "error: no three clock edges by $&deadline s"
+    quit
+  end
   let n = length(time)
   let above = v(clk) gt 0.5
   let later = time gt settle
@@ -153,17 +170,32 @@ alter @vdd[pwl] = table
 delete all
 stop when time > $&end_slow
 resume
+let last = time[length(time)-1]
+if last < end_slow - 0.5 * poll
+  echo "ripple: the transient stopped at $&last s"
+  quit
+end
 
 * Wait for two periods at 1.08 V, the second of which sets the low-supply period
 let level = low
 let mark = end_slow
 let needed = 2
 let count = 0
+let deadline = mark + 5 * period
 while count < needed - 0.5
   delete all
   let tpoll = time[length(time)-1] + poll
   stop when time > $&tpoll
   resume
+  let last = time[length(time)-1]
+  if last < tpoll - 0.5 * poll
+    echo "ripple: the transient stopped at $&last s"
+    quit
+  end
+  if last > deadline
+    echo "error: no two clock edges at the low supply by $&deadline s"
+    quit
+  end
   let n = length(time)
   let above = v(clk) gt 0.5
   let later = time gt mark
@@ -215,11 +247,21 @@ while case < 8
   end
   let mark = begin + 0.3 * period
   let count = 0
+  let deadline = mark + (needed + 3) * period
   while count < needed - 0.5
     delete all
     let tpoll = time[length(time)-1] + poll
     stop when time > $&tpoll
     resume
+    let last = time[length(time)-1]
+    if last < tpoll - 0.5 * poll
+      echo "ripple: the transient stopped at $&last s"
+      quit
+    end
+    if last > deadline
+      echo "error: step $&case gave too few clock edges by $&deadline s"
+      quit
+    end
     let n = length(time)
     let above = v(clk) gt 0.5
     let later = time gt mark

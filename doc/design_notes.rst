@@ -171,9 +171,13 @@ Start-up with the pbias hold
    to about 1290 us if the figure scales with the current, which misses 1000 us. That margin needs READY's edge
    kept off the ramp-current wiring or a shorter READY delay, which this change does not make.
 
-   The holds are not in the cell now (Oscillator, "Supply ripple shortens the period"). The 5 ms run and the final
+   The holds were then taken out (Oscillator, "Supply ripple shortens the period"). The 5 ms run and the final
    value from its last 0.5 ms stay, and the cell without holds gives 267.96, 493.30 and 160.93 us at typ,
    slow_cold and fast_hot (``signoff sim ... startup``, 2026-12-23).
+
+   The shielded cell holds pbias with C6 at 4 pF and V_TH with C7 at 4 pF. The existing start-up branch still
+   drives the hold, and the bench gives 281.41 us at typ, 551.84 us at slow_cold and 165.80 us at fast_hot (runs
+   build/h/ripple3_h44_startup_C, 2026-12-24), with final ramp currents of 2.0036, 1.2439 and 3.3833 nA.
 
 Brown-out level far below the supply range at fast_hot
    READY stays high down to 0.635 V at fast_hot, 0.808 V at typ and 0.999 V at slow_cold (lowest of 20 samples),
@@ -662,6 +666,78 @@ Supply ripple shortens the period
    2.12 % with the holds and 1.92 % without them (``signoff sim ... trim --corner slow_cold``, 2026-12-23). In that
    CI run the ripple figure was 1.92 % at typ and 2.14 % at fast_hot, and slow_cold ran past its 30 minutes. The
    holds are therefore not in the cell, and C6 and C7 are the first recorded attempt at the ripple row.
+
+   The third attempt cuts the kick at its source. In the extraction of the cell without holds, pbias had 117 fF of
+   wiring to nets that do not follow the supply (43 fF to nbias, 29 fF to degen, 26 fF to VSS and 19 fF to kick),
+   against 71 fF to VDD and the mirrors' gates. Each channel track of pbias now runs between two vdd shield tracks
+   over a Metal1 plate tied to them, and its spine between two vdd shield spines. nbias, degen and V_TH run between
+   vss shields in the same way (``drawing.shielded`` in ``draw_bias``). In ``signoff extract`` of the shielded cell
+   pbias keeps 16.7 fF to VSS and under 2 fF to any other net that does not follow the supply, and nbias, degen and
+   V_TH keep under 2 fF each to VDD. The shields alone did not meet the row (see "Reference shielded in steps"), so
+   C6 on pbias and C7 on V_TH are back, now beside a pbias that follows the supply by itself.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cell
+        - typ (%)
+        - slow_cold (%)
+        - fast_hot (%)
+      * - pbias and V_TH shielded, no holds
+        - 8.77
+        -
+        -
+      * - pbias, nbias, degen and V_TH shielded, no holds
+        - 4.34
+        -
+        -
+      * - as above, MN1 as stacks of four, C6 2 pF
+        - 4.06
+        -
+        -
+      * - shielded, C6 4 pF, C7 1 pF
+        - 1.67
+        -
+        -
+      * - shielded, C6 4 pF, C7 4 pF
+        - 1.48
+        - 2.21
+        - 1.99
+
+   These are ``signoff sim signoff/paceguard.toml ripple --corner C -j 1`` on the extracted core, 2026-12-24 (runs
+   build/h/ripple3_shield_typ, ripple3_shield2c_typ, ripple3_stack_typ, ripple3_h41_typ in a scratch copy of the
+   tree, and ripple3_h44_C). With C6 and C7 at 4 pF the worst case is the 30 kHz sine at typ (1.48 %), the 1 kHz
+   square at slow_cold (2.21 %, with 2.15 % after an up step 7 us after a crossing) and the 10 kHz square at fast_hot
+   (1.99 %). The single steps from 20 to 150 us before a crossing stay within 0.56 % at every corner.
+
+Reference shielded in steps
+   With pbias and V_TH alone between shields, ``ripple`` gave 8.77 % at typ (run build/h/ripple3_shield_typ,
+   2026-12-24). The extraction showed why: nbias kept 45 fF to delay, 18 fF to kick and 14 fF to shifted, which
+   follow the supply, and degen had picked up 28 fF from a vdd shield beside it. In a scratch transient of the
+   extracted core at typ, a 1.32 to 1.08 V step pulled nbias down 36 mV and degen 23 mV, and the mirrors' VSG fell
+   16 mV. With nbias and degen between vss shields the same step moved nbias by 7 mV, and the figure fell to 4.34 %.
+
+   Stacking each MN1 unit as four W 2u L 10u devices cut the reference current's supply sensitivity from 3.0 to 1.0
+   % between 1.08 and 1.32 V (DC operating points of the schematic at typ), because the upper devices hold the
+   lowest one's VDS. On the extracted core with C6 at 2 pF it gave 4.06 % at typ (run build/h/ripple3_stack_typ),
+   and the schematic 2.30 % (run build/h/ripple3_sch_typ). The stacks put 32 gates on nbias, and the recovery after
+   a step, with C6 at 2 pF, took about 500 us against about 150 us for single units without a hold (scratch
+   transients of the extracted core), so the cell keeps its single MN1 units.
+
+Ripple run spun after a solver stop
+   The ``ripple`` run at typ on the core without holds ran into its 30-minute time-out in the clean-clone CI run on
+   commit 3864164. Its deck, run again by hand from that run's folder, stopped on the all-NaN solution at 17.24 ms,
+   during the 50 us up step. After such a stop every ``resume`` returns at once, and the wait loops counted
+   clock edges only, so the deck kept resuming until the bench was killed and ``benches/rerun.py`` never saw the
+   stop. Each wait now checks that the transient reached its poll time and quits otherwise, so the stop is rerun,
+   and it fails when the clock gives too few edges by a deadline of a few periods.
+
+   On the shielded core every attempt at typ then stopped at 27.35 us, in the supply ramp (run
+   build/h/ripple3_shield2_typ, 2026-12-24). The reruns cap the maximum step at 0.9 and 0.7 of the 2 us output step,
+   which does not bind while the ramp keeps the steps short, so each attempt repeated the first one's time steps. The
+   deck's output step is now 1 us. With C6 and C7 at 4 pF a run took 4.4 minutes of one thread at typ and 5.4 at
+   slow_cold. At fast_hot the first two attempts stopped at 7.81 and 10.40 ms and the third ran through, which took
+   8.3 minutes in all (run build/h/ripple3_h44_fast_hot), close to the 10 minutes that a run may take.
 
 Model
 -----

@@ -47,6 +47,7 @@ class Drawing:
         self.channels = []
         self.local = set()
         self.quiet = set()
+        self.shielded = {}
         self.right = 0.0
 
     def box(self, layer, x0, y0, x1, y1):
@@ -232,7 +233,8 @@ class Row:
 class Channel:
     """Horizontal Metal2 tracks: one a net, except the nets marked local, which share tracks end to end.
 
-    The nets in drawing.quiet take the first tracks, each followed by a supply track or else an empty one.
+    The nets in drawing.quiet take the first tracks, each followed by a supply track or else an empty one. Each net
+    in drawing.shielded comes next, between two shield tracks of the supply that it names.
     """
 
     def __init__(self, drawing, pins, start, direction):
@@ -258,9 +260,24 @@ class Channel:
             front += supplies[len(quiet):]
             order = front + [net for net in order if net not in front]
 
+        # shielded nets after the quiet group, each between two tracks of its own supply
+        self.shields = []
+        guarded = [net for net in order if net in drawing.shielded]
+        if guarded:
+            after = max([order.index(net) for net in order if net in drawing.quiet or net in SUPPLIES] + [-1]) + 1
+            rest = [net for net in order[after:] if net not in guarded]
+            order = [net for net in order[:after] if net not in guarded]
+            for net in guarded:
+                order += [("shield", net), net, ("shield", net)]
+            order += rest
+
         for net in order:
             if net is None:
                 ends.append(float("inf"))
+                continue
+            if isinstance(net, tuple):
+                self.shields.append((len(ends), net[1]))
+                ends.append(None)
                 continue
             low, high = self.spans[net]
             if net in drawing.local:
@@ -279,6 +296,9 @@ class Channel:
     def track_y(self, net):
         return snap(self.start + self.direction * self.index[net] * TRACK_PITCH)
 
+    def shield_y(self, index):
+        return snap(self.start + self.direction * index * TRACK_PITCH)
+
 
 def wire(drawing, ports):
     """Draw the tracks and stubs, and join each net's channels with a Metal3 spine on the right."""
@@ -294,13 +314,48 @@ def wire(drawing, ports):
         for supply, net in zip(SUPPLIES * len(quiet), quiet):
             spines += [supply, net]
         spines += [supply for supply in SUPPLIES if supply not in spines]
+    if drawing.shielded:
+        # each shielded spine between two shield spines of its supply, next to that supply's own spine
+        for net, supply in sorted(drawing.shielded.items()):
+            if net not in spines:
+                continue
+            spines.remove(net)
+            at = spines.index(supply)
+            spines[at:at] = [("shield", net, 0), net, ("shield", net, 1)]
     shared_local = [net for net in spines if net in drawing.local]
     if shared_local:
         raise RuntimeError(f"{drawing.name}: nets marked local reach more than one channel: {shared_local}")
     spine_x = {net: snap(drawing.right + 2.0 + index * SPINE_PITCH) for index, net in enumerate(spines)}
 
     ends = {}
+    shield_tracks = {}
     for channel in drawing.channels:
+        # shield tracks along the shielded net's track, run on to their supply's spine
+        for index, net in channel.shields:
+            supply = drawing.shielded[net]
+            track_y = channel.shield_y(index)
+            low = channel.spans[net][0] - 1.0
+            high = spine_x[supply]
+            drawing.box("Via2", high - 0.095, track_y - 0.095, high + 0.095, track_y + 0.095)
+            drawing.box("Metal2", low - 0.2, track_y - TRACK_WIDTH / 2, high + 0.2, track_y + TRACK_WIDTH / 2)
+            ends.setdefault(supply, []).append(track_y)
+            shield_tracks.setdefault(net, []).append(track_y)
+
+        # Metal1 under each vdd-shielded track, tied to its shields, so that the track sees no substrate
+        for index, net in channel.shields[::2]:
+            if drawing.shielded[net] != "vdd":
+                continue
+            middle = channel.shield_y(index + 1)
+            low = channel.spans[net][0] - 1.2
+            high = spine_x[net] - 0.6 if net in spine_x else channel.spans[net][1] + 1.2
+            reach = TRACK_PITCH + TRACK_WIDTH / 2
+            drawing.box("Metal1", low, middle - reach, high, middle + reach)
+            count = max(2, int((high - low) // 10.0) + 1)
+            for step in range(count):
+                x = snap(low + 0.3 + step * (high - low - 0.6) / (count - 1))
+                for track_y in (middle - TRACK_PITCH, middle + TRACK_PITCH):
+                    drawing.box("Via1", x - 0.095, track_y - 0.095, x + 0.095, track_y + 0.095)
+
         for net, (low, high) in channel.spans.items():
             track_y = channel.track_y(net)
             if net in spine_x:
@@ -318,7 +373,17 @@ def wire(drawing, ports):
             drawing.box("Metal3", x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high)
             drawing.box("Via2", x - 0.095, track_y - 0.095, x + 0.095, track_y + 0.095)
 
-    for net, x in spine_x.items():
+    for key, x in spine_x.items():
+        if isinstance(key, tuple):
+            # a shield spine, tied to every shield track of its net on the way
+            net = key[1]
+            ties = shield_tracks[net]
+            low, high = min(ties + ends[net]), max(ties + ends[net])
+            drawing.box("Metal3", x - STUB_WIDTH / 2, low - 0.145, x + STUB_WIDTH / 2, high + 0.145)
+            for track_y in ties:
+                drawing.box("Via2", x - 0.095, track_y - 0.095, x + 0.095, track_y + 0.095)
+            continue
+        net = key
         low, high = min(ends[net]), max(ends[net])
         drawing.box("Metal3", x - STUB_WIDTH / 2, low - 0.145, x + STUB_WIDTH / 2, max(high + 0.145, low + 0.61))
         if net in ports:
@@ -363,6 +428,7 @@ def rows(drawing, plan, ports):
         scratch = Drawing(drawing.name)
         scratch.local = drawing.local
         scratch.quiet = drawing.quiet
+        scratch.shielded = drawing.shielded
         heights.append(build_row(scratch, 0.0, well, items))
 
     y = 0.0
@@ -562,6 +628,7 @@ def draw_bias():
     degeneration, threshold = 88, 188
     segment = (0.5, 50.0)
     kick_cap, delay_cap = 11.0, 18.0
+    hold_pbias, hold_vth = 51.8, 51.8
     ramp_stack = 5
     beta_units = 8
 
@@ -569,6 +636,10 @@ def draw_bias():
     # the brown-out comparator's nodes carry under 1 nA: next to the supplies, away from the swinging delay,
     # settled and ready, which on neighbouring tracks coupled 40 to 60 fF into them and lagged the level by 50 mV
     drawing.quiet = {"shifted", "vdd_low"}
+    # Shield the reference's nets from the supply. pbias sits between vdd shields, so that it moves with a supply
+    # step by itself. nbias, degen and vth sit between vss shields, away from kick, delay and shifted, which follow
+    # the supply and pulled nbias down 36 mV on a 1.32 to 1.08 V step.
+    drawing.shielded = {"pbias": "vdd", "nbias": "vss", "degen": "vss", "vth": "vss"}
     r1 = ["degen"] + [f"degen[{index}]" for index in range(degeneration - 1, 0, -1)] + ["vss"]
     r2 = ["vth"] + [f"vth[{index}]" for index in range(threshold - 1, 0, -1)] + ["vss"]
     plan = resistor_rows(drawing, [r1, r2], 2, 2, *segment, 0.9)
@@ -598,6 +669,7 @@ def draw_bias():
                  mos("MP12", "settled", "delay", "vdd"), mos("MP13", "ready", "settled", "vdd"), ("gap", 2.0),
                  mos("MP9", "shifted", "shifted", "vdd")]),
         (None, [("mim", kick_cap, "kick", "vss"), ("mim", delay_cap, "delay", "vss")]),
+        (None, [("mim", hold_pbias, "pbias", "vdd"), ("mim", hold_vth, "vth", "vss")]),
     ]
     rows(drawing, plan, ["vdd", "vss", "iramp", "vth", "pbias", "ready"])
     resistor_ring(drawing)

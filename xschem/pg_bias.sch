@@ -190,3 +190,18 @@ C {devices/lab_pin.sym} 3180 700 0 0 {name=l102 lab=settled}
 C {devices/lab_pin.sym} 3220 730 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 3220 700 0 1 {name=l104 lab=vss}
 T {minimum L leaks 6 pA while off} 3250 680 0 0 0.2 0.2 {}
+T {Holds} -20 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 20 1100 0 0 {name=C6 model=cap_cmim w=51.8e-6 l=51.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l105 lab=pbias}
+C {devices/lab_pin.sym} 20 1130 0 0 {name=l106 lab=vdd}
+T {4 pF to VDD: pbias is drawn between
+vdd shields and keeps 17 fF to VSS, so
+a 240 mV supply edge leaves about 2 mV
+across the mirrors' VSG} 60 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1100 0 0 {name=C7 model=cap_cmim w=51.8e-6 l=51.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1070 0 0 {name=l107 lab=vth}
+C {devices/lab_pin.sym} 420 1130 0 0 {name=l108 lab=vss}
+T {4 pF: with the 29.7 MOhm string V_TH
+follows its current within 120 us, so a
+supply edge just before a crossing barely
+moves it (1 pF left 1.67 % at typ)} 460 1080 0 0 0.2 0.2 {}
