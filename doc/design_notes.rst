@@ -671,9 +671,9 @@ Supply ripple shortens the period
    wiring to nets that do not follow the supply (43 fF to nbias, 29 fF to degen, 26 fF to VSS and 19 fF to kick),
    against 71 fF to VDD and the mirrors' gates. Each channel track of pbias now runs between two vdd shield tracks
    over a Metal1 plate tied to them, and its spine between two vdd shield spines. nbias, degen and V_TH run between
-   vss shields in the same way (``drawing.shielded`` in ``draw_bias``). In ``signoff extract`` of the shielded cell
-   pbias keeps 16.7 fF to VSS and under 2 fF to any other net that does not follow the supply, and nbias, degen and
-   V_TH keep under 2 fF each to VDD. The shields alone did not meet the row (see "Reference shielded in steps"), so
+   vss shields in the same way (``drawing.shielded`` in ``draw_bias``). In the extraction of the final cell
+   (``signoff run signoff/pg_osc_core.toml --only drc,lvs,pex``, 2026-12-24) pbias keeps 25.8 fF to VSS and at most
+   2.3 fF to any other net that does not follow the supply, and nbias, degen and V_TH keep under 2 fF each to VDD. The shields alone did not meet the row (see "Reference shielded in steps"), so
    C6 on pbias and C7 on V_TH are back, now beside a pbias that follows the supply by itself.
 
    .. list-table::
@@ -709,6 +709,44 @@ Supply ripple shortens the period
    tree, and ripple3_h44_C). With C6 and C7 at 4 pF the worst case is the 30 kHz sine at typ (1.48 %), the 1 kHz
    square at slow_cold (2.21 %, with 2.15 % after an up step 7 us after a crossing) and the 10 kHz square at fast_hot
    (1.99 %). The single steps from 20 to 150 us before a crossing stay within 0.56 % at every corner.
+
+   At slow_cold the 5 us up step landed 7.28 us after the crossing rather than before it, inside the comparator's
+   decision. With C6 at 8 pF (C7 4 pF, run build/h/ripple3_h84_slow_cold in a
+   scratch copy of the tree) the 1 kHz square fell from 2.21 to 1.76 % but that step gave 2.23 %, so the larger hold
+   moves the start-up figure and the area for nothing at the worst case, and C6 stays at 4 pF. That step acts on
+   the comparator during its decision, which this change does not touch, and its path was not traced further.
+   ``supply_ripple`` stays in ``signoff/pending`` for slow_cold, with 2.21 % as the third recorded attempt.
+
+   The core's other rows on the shielded, held cell (``signoff sim signoff/paceguard.toml BENCH --corner C -j 1``,
+   2026-12-24, runs build/h/ripple3_h44_BENCH_C):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Corner
+        - Figure
+      * - trim
+        - slow_cold
+        - -29.302 %, +27.219 %, largest step 1.91822 %, monotonic (one rerun after a stop at 9.47 ms)
+      * - trim
+        - typ
+        - none: all three attempts stopped on the all-NaN solution, at 19.45, 20.55 and 7.61 ms
+      * - osc_supply
+        - slow_cold, fast_hot
+        - period_change_pct 0.970678, 0.6821547
+      * - bias_loop
+        - typ, slow_cold
+        - gain_peak 0.314744, 0.314075
+      * - drift
+        - typ
+        - cold_ratio 1.094228, hot_ratio 0.9246191
+      * - startup
+        - typ, slow_cold, fast_hot
+        - settle_us 281.41, 551.84, 165.80
+
+   The largest trim step at slow_cold is the 1.92 % of the cell without holds, against 2.12 % with the first
+   attempt's holds. The trim rows at typ have no figure on this cell, and the bench was not run there again.
 
 Reference shielded in steps
    With pbias and V_TH alone between shields, ``ripple`` gave 8.77 % at typ (run build/h/ripple3_shield_typ,

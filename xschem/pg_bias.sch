@@ -195,8 +195,8 @@ C {sg13g2_pr/cap_cmim.sym} 20 1100 0 0 {name=C6 model=cap_cmim w=51.8e-6 l=51.8e
 C {devices/lab_pin.sym} 20 1070 0 0 {name=l105 lab=pbias}
 C {devices/lab_pin.sym} 20 1130 0 0 {name=l106 lab=vdd}
 T {4 pF to VDD: pbias is drawn between
-vdd shields and keeps 17 fF to VSS, so
-a 240 mV supply edge leaves about 2 mV
+vdd shields and keeps 26 fF to VSS, so
+a 240 mV supply edge leaves 2 to 3 mV
 across the mirrors' VSG} 60 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 1100 0 0 {name=C7 model=cap_cmim w=51.8e-6 l=51.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1070 0 0 {name=l107 lab=vth}
