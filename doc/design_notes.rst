@@ -100,6 +100,11 @@ Start-up fault lost with the drawing
    The ``startup`` bench now reports the whole run, 1200 us, as the settling time when the final ramp current is
    below 0.25 nA, a fifth of the smallest ramp current of any corner (1.25 nA at slow_cold).
 
+   On the shielded cell with C6 and C7 at 4 pF, both slips are caught at slow_cold: in scratch clones with each
+   patch applied, the ``startup`` bench gave 4001.08 us with ``startup_kick_cap`` and 5000 us with
+   ``startup_kick_drain`` (``signoff sim ... startup --corner slow_cold``, 2026-12-24). The other corners were not
+   run with the slips.
+
 Brown-out level bench ran to 4.8 ms
    The ``brownout_level`` run went on to 4.8 ms, though the last state check is at 3.49 ms and the flag clears on
    the way up at 3.23 to 4.61 ms. It now pauses at 3.5 ms and, unless the flag has cleared by then, runs on until
