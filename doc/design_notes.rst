@@ -753,6 +753,10 @@ Supply ripple shortens the period
    The largest trim step at slow_cold is the 1.92 % of the cell without holds, against 2.12 % with the first
    attempt's holds. The trim rows at typ have no figure on this cell, and the bench was not run there again.
 
+   ``signoff run signoff/pg_osc_core.toml -j 1`` on the layout of commit 38f44cd ended SIGNOFF PASS (2026-12-24),
+   with its supply row at 0.784, 0.971 and 0.682 % at typ, slow_cold and fast_hot. The shields and the two 4 pF
+   MIMs grow ``pg_bias`` from 54,006 to 75,621 um².
+
 Reference shielded in steps
    With pbias and V_TH alone between shields, ``ripple`` gave 8.77 % at typ (run build/h/ripple3_shield_typ,
    2026-12-24). The extraction showed why: nbias kept 45 fF to delay, 18 fF to kick and 14 fF to shifted, which
