@@ -100,6 +100,11 @@ Start-up fault lost with the drawing
    The ``startup`` bench now reports the whole run, 1200 us, as the settling time when the final ramp current is
    below 0.25 nA, a fifth of the smallest ramp current of any corner (1.25 nA at slow_cold).
 
+   On the shielded cell with C6 and C7 at 4 pF, both slips are caught at slow_cold: in scratch clones with each
+   patch applied, the ``startup`` bench gave 4001.08 us with ``startup_kick_cap`` and 5000 us with
+   ``startup_kick_drain`` (``signoff sim ... startup --corner slow_cold``, 2026-12-24). The other corners were not
+   run with the slips.
+
 Brown-out level bench ran to 4.8 ms
    The ``brownout_level`` run went on to 4.8 ms, though the last state check is at 3.49 ms and the flag clears on
    the way up at 3.23 to 4.61 ms. It now pauses at 3.5 ms and, unless the flag has cleared by then, runs on until
@@ -181,9 +186,13 @@ Start-up with the pbias hold
    to about 1290 us if the figure scales with the current, which misses 1000 us. That margin needs READY's edge
    kept off the ramp-current wiring or a shorter READY delay, which this change does not make.
 
-   The holds are not in the cell now (Oscillator, "Supply ripple shortens the period"). The 5 ms run and the final
+   The holds were then taken out (Oscillator, "Supply ripple shortens the period"). The 5 ms run and the final
    value from its last 0.5 ms stay, and the cell without holds gives 267.96, 493.30 and 160.93 us at typ,
    slow_cold and fast_hot (``signoff sim ... startup``, 2026-12-23).
+
+   The shielded cell holds pbias with C6 at 4 pF and V_TH with C7 at 4 pF. The existing start-up branch still
+   drives the hold, and the bench gives 281.41 us at typ, 551.84 us at slow_cold and 165.80 us at fast_hot (runs
+   build/h/ripple3_h44_startup_C, 2026-12-24), with final ramp currents of 2.0036, 1.2439 and 3.3833 nA.
 
 Brown-out level far below the supply range at fast_hot
    READY stays high down to 0.635 V at fast_hot, 0.808 V at typ and 0.999 V at slow_cold (lowest of 20 samples),
@@ -849,6 +858,120 @@ Supply ripple shortens the period
    2.12 % with the holds and 1.92 % without them (``signoff sim ... trim --corner slow_cold``, 2026-12-23). In that
    CI run the ripple figure was 1.92 % at typ and 2.14 % at fast_hot, and slow_cold ran past its 30 minutes. The
    holds are therefore not in the cell, and C6 and C7 are the first recorded attempt at the ripple row.
+
+   The third attempt cuts the kick at its source. In the extraction of the cell without holds, pbias had 117 fF of
+   wiring to nets that do not follow the supply (43 fF to nbias, 29 fF to degen, 26 fF to VSS and 19 fF to kick),
+   against 71 fF to VDD and the mirrors' gates. Each channel track of pbias now runs between two vdd shield tracks
+   over a Metal1 plate tied to them, and its spine between two vdd shield spines. nbias, degen and V_TH run between
+   vss shields in the same way (``drawing.shielded`` in ``draw_bias``). In the extraction of the final cell
+   (``signoff run signoff/pg_osc_core.toml --only drc,lvs,pex``, 2026-12-24) pbias keeps 25.8 fF to VSS and at most
+   2.3 fF to any other net that does not follow the supply, and nbias, degen and V_TH keep under 2 fF each to VDD. The shields alone did not meet the row (see "Reference shielded in steps"), so
+   C6 on pbias and C7 on V_TH are back, now beside a pbias that follows the supply by itself.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cell
+        - typ (%)
+        - slow_cold (%)
+        - fast_hot (%)
+      * - pbias and V_TH shielded, no holds
+        - 8.77
+        -
+        -
+      * - pbias, nbias, degen and V_TH shielded, no holds
+        - 4.34
+        -
+        -
+      * - as above, MN1 as stacks of four, C6 2 pF
+        - 4.06
+        -
+        -
+      * - shielded, C6 4 pF, C7 1 pF
+        - 1.67
+        -
+        -
+      * - shielded, C6 4 pF, C7 4 pF
+        - 1.48
+        - 2.21
+        - 1.99
+
+   These are ``signoff sim signoff/paceguard.toml ripple --corner C -j 1`` on the extracted core, 2026-12-24 (runs
+   build/h/ripple3_shield_typ, ripple3_shield2c_typ, ripple3_stack_typ, ripple3_h41_typ in a scratch copy of the
+   tree, and ripple3_h44_C). With C6 and C7 at 4 pF the worst case is the 30 kHz sine at typ (1.48 %), the 1 kHz
+   square at slow_cold (2.21 %, with 2.15 % after an up step 7 us after a crossing) and the 10 kHz square at fast_hot
+   (1.99 %). The single steps from 20 to 150 us before a crossing stay within 0.56 % at every corner.
+
+   At slow_cold the 5 us up step landed 7.28 us after the crossing rather than before it, inside the comparator's
+   decision. With C6 at 8 pF (C7 4 pF, run build/h/ripple3_h84_slow_cold in a
+   scratch copy of the tree) the 1 kHz square fell from 2.21 to 1.76 % but that step gave 2.23 %, so the larger hold
+   moves the start-up figure and the area for nothing at the worst case, and C6 stays at 4 pF. That step acts on
+   the comparator during its decision, which this change does not touch, and its path was not traced further.
+   ``supply_ripple`` stays in ``signoff/pending`` for slow_cold, with 2.21 % as the third recorded attempt.
+
+   The core's other rows on the shielded, held cell (``signoff sim signoff/paceguard.toml BENCH --corner C -j 1``,
+   2026-12-24, runs build/h/ripple3_h44_BENCH_C):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Corner
+        - Figure
+      * - trim
+        - slow_cold
+        - -29.302 %, +27.219 %, largest step 1.91822 %, monotonic (one rerun after a stop at 9.47 ms)
+      * - trim
+        - typ
+        - none: all three attempts stopped on the all-NaN solution, at 19.45, 20.55 and 7.61 ms
+      * - osc_supply
+        - slow_cold, fast_hot
+        - period_change_pct 0.970678, 0.6821547
+      * - bias_loop
+        - typ, slow_cold
+        - gain_peak 0.314744, 0.314075
+      * - drift
+        - typ
+        - cold_ratio 1.094228, hot_ratio 0.9246191
+      * - startup
+        - typ, slow_cold, fast_hot
+        - settle_us 281.41, 551.84, 165.80
+
+   The largest trim step at slow_cold is the 1.92 % of the cell without holds, against 2.12 % with the first
+   attempt's holds. The trim rows at typ have no figure on this cell, and the bench was not run there again.
+
+   ``signoff run signoff/pg_osc_core.toml -j 1`` on the layout of commit 38f44cd ended SIGNOFF PASS (2026-12-24),
+   with its supply row at 0.784, 0.971 and 0.682 % at typ, slow_cold and fast_hot. The shields and the two 4 pF
+   MIMs grow ``pg_bias`` from 54,006 to 75,621 um².
+
+Reference shielded in steps
+   With pbias and V_TH alone between shields, ``ripple`` gave 8.77 % at typ (run build/h/ripple3_shield_typ,
+   2026-12-24). The extraction showed why: nbias kept 45 fF to delay, 18 fF to kick and 14 fF to shifted, which
+   follow the supply, and degen had picked up 28 fF from a vdd shield beside it. In a scratch transient of the
+   extracted core at typ, a 1.32 to 1.08 V step pulled nbias down 36 mV and degen 23 mV, and the mirrors' VSG fell
+   16 mV. With nbias and degen between vss shields the same step moved nbias by 7 mV, and the figure fell to 4.34 %.
+
+   Stacking each MN1 unit as four W 2u L 10u devices cut the reference current's supply sensitivity from 3.0 to 1.0
+   % between 1.08 and 1.32 V (DC operating points of the schematic at typ), because the upper devices hold the
+   lowest one's VDS. On the extracted core with C6 at 2 pF it gave 4.06 % at typ (run build/h/ripple3_stack_typ),
+   and the schematic 2.30 % (run build/h/ripple3_sch_typ). The stacks put 32 gates on nbias, and the recovery after
+   a step, with C6 at 2 pF, took about 500 us against about 150 us for single units without a hold (scratch
+   transients of the extracted core), so the cell keeps its single MN1 units.
+
+Ripple run spun after a solver stop
+   The ``ripple`` run at typ on the core without holds ran into its 30-minute time-out in the clean-clone CI run on
+   commit 3864164. Its deck, run again by hand from that run's folder, stopped on the all-NaN solution at 17.24 ms,
+   during the 50 us up step. After such a stop every ``resume`` returns at once, and the wait loops counted
+   clock edges only, so the deck kept resuming until the bench was killed and ``benches/rerun.py`` never saw the
+   stop. Each wait now checks that the transient reached its poll time and quits otherwise, so the stop is rerun,
+   and it fails when the clock gives too few edges by a deadline of a few periods.
+
+   On the shielded core every attempt at typ then stopped at 27.35 us, in the supply ramp (run
+   build/h/ripple3_shield2_typ, 2026-12-24). The reruns cap the maximum step at 0.9 and 0.7 of the 2 us output step,
+   which does not bind while the ramp keeps the steps short, so each attempt repeated the first one's time steps. The
+   deck's output step is now 1 us. With C6 and C7 at 4 pF a run took 4.4 minutes of one thread at typ and 5.4 at
+   slow_cold. At fast_hot the first two attempts stopped at 7.81 and 10.40 ms and the third ran through, which took
+   8.3 minutes in all (run build/h/ripple3_h44_fast_hot), close to the 10 minutes that a run may take.
 
 Model
 -----
