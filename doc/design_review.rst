@@ -280,19 +280,21 @@ against these findings. Findings marked as not built yet are held in ``signoff/p
      - A 10 kHz square of VDD between 1.08 and 1.32 V shortened the drawn core's period by 6.8 % at fast_hot and
        14 % at slow_cold, because pbias lags VDD and V_TH sits on a 30 MOhm string.
      - Serious
-     - Not fixed yet. Holding pbias to VDD by 8 pF and V_TH to VSS by 4 pF left 1.92 % at typ and 2.14 % at
-       fast_hot in the clean-clone CI run on commit ce88048 (4.24 % at slow_cold in a scratch run), and raised the
-       largest trim step at slow_cold to 2.12 %, so the holds are not in the cell. Two attempts are recorded.
+     - Partly fixed. pbias is drawn between VDD shields over a Metal1 plate, its neighbours between VSS shields,
+       and pbias and V_TH are held by 4 pF each. The ripple bench gave 1.48 % at typ, 1.99 % at fast_hot and
+       2.21 % at slow_cold, with the trim step at slow_cold unchanged at 1.92 % (``signoff sim`` on commit
+       38f44cd, 2026-12-24). After three recorded attempts the row stays open at slow_cold, where a supply step
+       inside the comparator's decision is left.
      - ``ripple`` bench at every corner (supply_ripple); ``signoff/pending``
    * - D2
      - With VDD stalled near 0.7 V during a pulse, the pass switch stayed on and drew 2.7 mA from VSTIM, because
        neither the detector nor the driver could turn the latch.
      - Serious
-     - Not in the cell yet. With the latch's PMOS longer, its input NMOS wider and the detector's NMOS longer, the
-       detector held the pass gate off up to about 0.9 V and the driver turned it off down to about 0.62 V at
-       slow_cold. Both rows were met with 20 samples at typ in the CI run on ce88048, where they ran at typ alone,
-       and at slow_cold in a scratch run. The brownout bench then ran past 30 minutes at typ and slow_cold, so the
-       cell keeps its earlier sizes until it runs.
+     - Fixed. The input NMOS on the inverted input is wider, the detector's hold NMOS weaker, and 37 fF on the
+       detector's node keeps a fast dip from tripping it. With 20 samples the overlap is 192.5 to 224.7 mV at
+       slow_cold and the pass switch is on for at most 0.25 us, and the brownout bench finishes at every corner
+       (``signoff sim`` on the schematic, 2026-12-24). Longer latch loads or detector pull-ups slowed the whole
+       circuit many times over, so the cell keeps those at their earlier sizes.
      - ``stalled`` bench at every corner with 20 samples (stalled_on, handover_overlap); planted fault
        levelshift_stall
    * - D3
@@ -359,9 +361,9 @@ against these findings. Findings marked as not built yet are held in ``signoff/p
      - A pbias hold can stop the reference from starting unseen, since the startup bench read its final value at
        1.1 to 1.2 ms.
      - Serious
-     - The startup bench runs to 5 ms and takes its final value from the last 0.5 ms. With an 8 pF hold the
-       figure was 807.36 us at slow_cold and the start-up slip on VDD was caught. Without it the figure is
-       493.30 us and that slip is a listed miss again.
+     - The startup bench runs to 5 ms and takes its final value from the last 0.5 ms. With the 4 pF holds and
+       the shielded pbias the figure is 281.41, 551.84 and 165.80 us at typ, slow_cold and fast_hot, and both
+       planted start-up slips were caught at slow_cold (``signoff sim`` on commit 38f44cd, 2026-12-24).
      - ``startup`` at every corner (reference_startup); faults startup_kick_cap and startup_kick_drain
    * - P2
      - Stock cells on the full supply cannot meet the logic's budget at ff.
