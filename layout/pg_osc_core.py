@@ -441,10 +441,13 @@ def interleave(first, second):
 def resistor_rows(drawing, strings, lines, dummies, w, l, pitch):
     """Interleave series strings of equal rhigh segments over several rows, as serpentines.
 
-    strings: list of node lists, each from the string's top end to its bottom end.
+    strings: one or two node lists, each from the string's top end to its bottom end.
     Returns one plan entry per row.
     """
-    order = interleave(len(strings[0]) - 1, len(strings[1]) - 1)
+    if len(strings) == 1:
+        order = [0] * (len(strings[0]) - 1)
+    else:
+        order = interleave(len(strings[0]) - 1, len(strings[1]) - 1)
     segments, count = [], [0, 0]
     for pick in order:
         index = count[pick]
@@ -554,24 +557,28 @@ def draw_bias():
     unit = ("pmos", 1.0, 10.0)
     size = {
         "MN1": ("nmos", 0.5, 10.0), "MN2": ("nmos", 0.5, 10.0),
-        "MP7": ("pmos", 0.15, 10.0), "MP8": ("pmos", 1.2, 15.0), "MP9": ("pmosHV", 4.0, 1.0),
+        "MP7": ("pmos", 0.15, 10.0), "MP8": ("pmos", 1.2, 15.0), "MP9": ("pmosHV", 0.3, 2.0),
         "MP11": ("pmos", 1.0, 4.0), "MP12": ("pmos", 2.0, 2.0), "MP13": ("pmos", 0.3, 0.13),
-        "MN3": ("nmosHV", 2.4, 2.0), "MN4": ("nmos", 0.15, 100.0), "MN5": ("nmos", 0.3, 0.13),
+        "MP14": ("pmos", 0.3, 0.5),
+        "MN3": ("nmosHV", 0.3, 100.0), "MN4": ("nmos", 0.15, 15.0), "MN5": ("nmos", 0.3, 0.13),
         "MN6": ("nmos", 0.15, 15.0), "MN7": ("nmosHV", 0.3, 10.0), "MN8": ("nmos", 0.15, 0.13),
+        "MN9": ("nmosHV", 0.3, 2.0),
     }
-    degeneration, threshold = 88, 188
+    degeneration, threshold, level_shift = 88, 188, 216
     segment = (0.5, 50.0)
     kick_cap, delay_cap = 11.0, 18.0
     ramp_stack = 5
     beta_units = 8
 
     drawing = Drawing("pg_bias")
-    # the brown-out comparator's nodes carry under 1 nA: next to the supplies, away from the swinging delay,
+    # the brown-out comparator's nodes carry a few nanoamps: next to the supplies, away from the swinging delay,
     # settled and ready, which on neighbouring tracks coupled 40 to 60 fF into them and lagged the level by 50 mV
-    drawing.quiet = {"shifted", "vdd_low"}
+    drawing.quiet = {"sense", "ptat", "vdd_low"}
     r1 = ["degen"] + [f"degen[{index}]" for index in range(degeneration - 1, 0, -1)] + ["vss"]
     r2 = ["vth"] + [f"vth[{index}]" for index in range(threshold - 1, 0, -1)] + ["vss"]
+    r3 = ["ptat"] + [f"ptat[{index}]" for index in range(level_shift - 1, 0, -1)] + ["vss"]
     plan = resistor_rows(drawing, [r1, r2], 2, 2, *segment, 0.9)
+    plan += resistor_rows(drawing, [r3], 2, 2, *segment, 0.9)
 
     def mos(name, drain, gate, source):
         return size[name] + (drain, gate, source)
@@ -589,14 +596,15 @@ def draw_bias():
         (None, [size["MN1"] + ("vss", "vss", "vss")] +
                [mos("MN1", "pbias", "nbias", "degen")] * half + [mos("MN2", "nbias", "nbias", "vss")] +
                [mos("MN1", "pbias", "nbias", "degen")] * half + [size["MN1"] + ("vss", "vss", "vss")]),
-        (None, [mos("MN4", "shifted", "nbias", "vss"), mos("MN6", "settled", "nbias", "vss"),
+        (None, [mos("MN4", "vdd_low", "nbias", "vss"), mos("MN6", "settled", "nbias", "vss"),
                 mos("MN5", "delay", "vdd_low", "vss"), mos("MN8", "ready", "settled", "vss"), ("gap", 1.5),
-                mos("MN3", "vdd_low", "shifted", "vss"), mos("MN7", "settled", "ready", "vss")]),
+                mos("MN3", "sense", "vdd", "ptat"), mos("MN7", "settled", "ready", "vss"),
+                mos("MN9", "ok", "sense", "vss")]),
         ("vdd", [unit + ("vdd", "vdd", "vdd")] + [unit + (drain, "pbias", source) for drain, source in mirror] +
-                [mos("MP8", "vdd_low", "pbias", "vdd"), unit + ("vdd", "vdd", "vdd")]),
+                [mos("MP8", "sense", "pbias", "vdd"), unit + ("vdd", "vdd", "vdd")]),
         ("vdd", [mos("MP7", "nbias", "kick", "vdd"), mos("MP11", "vdd_low", "vdd", "delay"),
                  mos("MP12", "settled", "delay", "vdd"), mos("MP13", "ready", "settled", "vdd"), ("gap", 2.0),
-                 mos("MP9", "shifted", "shifted", "vdd")]),
+                 mos("MP9", "ok", "sense", "vdd"), mos("MP14", "vdd_low", "ok", "vdd")]),
         (None, [("mim", kick_cap, "kick", "vss"), ("mim", delay_cap, "delay", "vss")]),
     ]
     rows(drawing, plan, ["vdd", "vss", "iramp", "vth", "pbias", "ready"])
