@@ -557,14 +557,14 @@ def draw_bias():
     unit = ("pmos", 1.0, 10.0)
     size = {
         "MN1": ("nmos", 0.5, 10.0), "MN2": ("nmos", 0.5, 10.0),
-        "MP7": ("pmos", 0.15, 10.0), "MP8": ("pmos", 1.2, 15.0), "MP9": ("pmosHV", 0.3, 2.0),
+        "MP7": ("pmos", 0.15, 10.0), "MP8": ("pmos", 2.4, 15.0), "MP9": ("pmosHV", 0.3, 2.0),
         "MP11": ("pmos", 1.0, 4.0), "MP12": ("pmos", 2.0, 2.0), "MP13": ("pmos", 0.3, 0.13),
-        "MP14": ("pmos", 0.3, 0.5),
-        "MN3": ("nmosHV", 0.3, 100.0), "MN4": ("nmos", 0.15, 15.0), "MN5": ("nmos", 0.3, 0.13),
+        "MP14": ("pmos", 0.15, 2.0),
+        "MN3": ("nmosHV", 0.3, 100.0), "MN4": ("nmos", 0.15, 5.0), "MN5": ("nmos", 0.3, 0.13),
         "MN6": ("nmos", 0.15, 15.0), "MN7": ("nmosHV", 0.3, 10.0), "MN8": ("nmos", 0.15, 0.13),
-        "MN9": ("nmosHV", 0.3, 2.0),
+        "MN9": ("nmosHV", 1.0, 1.0), "MN10": ("nmosHV", 0.3, 10.0),
     }
-    degeneration, threshold, level_shift = 88, 188, 216
+    degeneration, threshold, level_shift = 88, 188, 76
     segment = (0.5, 50.0)
     kick_cap, delay_cap = 11.0, 18.0
     ramp_stack = 5
@@ -573,7 +573,7 @@ def draw_bias():
     drawing = Drawing("pg_bias")
     # the brown-out comparator's nodes carry a few nanoamps: next to the supplies, away from the swinging delay,
     # settled and ready, which on neighbouring tracks coupled 40 to 60 fF into them and lagged the level by 50 mV
-    drawing.quiet = {"sense", "ptat", "vdd_low"}
+    drawing.quiet = {"sense", "ok", "ptat", "vdd_low"}
     r1 = ["degen"] + [f"degen[{index}]" for index in range(degeneration - 1, 0, -1)] + ["vss"]
     r2 = ["vth"] + [f"vth[{index}]" for index in range(threshold - 1, 0, -1)] + ["vss"]
     r3 = ["ptat"] + [f"ptat[{index}]" for index in range(level_shift - 1, 0, -1)] + ["vss"]
@@ -599,7 +599,7 @@ def draw_bias():
         (None, [mos("MN4", "vdd_low", "nbias", "vss"), mos("MN6", "settled", "nbias", "vss"),
                 mos("MN5", "delay", "vdd_low", "vss"), mos("MN8", "ready", "settled", "vss"), ("gap", 1.5),
                 mos("MN3", "sense", "vdd", "ptat"), mos("MN7", "settled", "ready", "vss"),
-                mos("MN9", "ok", "sense", "vss")]),
+                mos("MN9", "ok", "sense", "vss"), mos("MN10", "sense", "sense", "vss")]),
         ("vdd", [unit + ("vdd", "vdd", "vdd")] + [unit + (drain, "pbias", source) for drain, source in mirror] +
                 [mos("MP8", "sense", "pbias", "vdd"), unit + ("vdd", "vdd", "vdd")]),
         ("vdd", [mos("MP7", "nbias", "kick", "vdd"), mos("MP11", "vdd_low", "vdd", "delay"),

@@ -94,7 +94,7 @@ T {0.18 pF, about ten times the gate of
 MP7, so kick stays low while VDD
 ramps} 460 680 0 0 0.2 0.2 {}
 T {READY} 780 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MP8 l=15u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MP8 l=15u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 470 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l56 lab=pbias}
 C {devices/lab_pin.sym} 820 530 0 1 {name=l57 lab=sense}
@@ -114,9 +114,9 @@ its VGS plus n times the drop on R3.
 Moderate inversion at L 100u gives
 -1.1 mV/K, which the PTAT drop on
 R3 and the body effect cancel} 850 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 800 900 0 0 {name=R3[215:0] w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 800 870 0 0 {name=l105 lab=ptat,ptat[215:1]}
-C {devices/lab_pin.sym} 800 930 0 0 {name=l106 lab=ptat[215:1],vss}
+C {sg13g2_pr/rhigh.sym} 800 900 0 0 {name=R3[75:0] w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 870 0 0 {name=l105 lab=ptat,ptat[75:1]}
+C {devices/lab_pin.sym} 800 930 0 0 {name=l106 lab=ptat[75:1],vss}
 T {216 segments of the R1 unit, 34
 MOhm: 0.13 V at 3.7 nA, which puts
 the level near 0.95 V} 840 880 0 0 0.2 0.2 {}
@@ -130,19 +130,19 @@ while VDD is good: thick oxide keeps
 MN9 off there, and W/L 0.15 keeps
 the crowbar current near 1 nA
 while sense slews} 1250 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 700 0 0 {name=MN9 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 700 0 0 {name=MN9 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 670 0 1 {name=l67 lab=ok}
 C {devices/lab_pin.sym} 1180 700 0 0 {name=l68 lab=sense}
 C {devices/lab_pin.sym} 1220 730 0 1 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 1220 700 0 1 {name=l70 lab=vss}
 T {inverter to full swing} 1250 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MP14 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MP14 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l108 lab=ok}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l109 lab=vdd_low}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l110 lab=vdd}
 T {raises the brown-out flag} 1250 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MN4 l=15u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MN4 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1070 0 1 {name=l111 lab=vdd_low}
 C {devices/lab_pin.sym} 1180 1100 0 0 {name=l112 lab=nbias}
 C {devices/lab_pin.sym} 1220 1130 0 1 {name=l113 lab=vss}
@@ -212,3 +212,12 @@ C {devices/lab_pin.sym} 3180 700 0 0 {name=l102 lab=settled}
 C {devices/lab_pin.sym} 3220 730 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 3220 700 0 1 {name=l104 lab=vss}
 T {minimum L leaks 6 pA while off} 3250 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1100 0 0 {name=MN10 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1070 0 1 {name=l115 lab=sense}
+C {devices/lab_pin.sym} 1580 1100 0 0 {name=l116 lab=sense}
+C {devices/lab_pin.sym} 1620 1130 0 1 {name=l117 lab=vss}
+C {devices/lab_pin.sym} 1620 1100 0 1 {name=l118 lab=vss}
+T {clamps sense near 0.6 V during a
+brown-out, so that it swings less
+and the flag clears sooner on the
+way up} 1650 1080 0 0 0.2 0.2 {}
