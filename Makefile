@@ -133,7 +133,7 @@ crossings: all
 # the period and the safety rows down to the brown-out level of each corner, outside CI: the model's interval with
 # mismatch at the lowest level of 20 samples, rounded down to 10 mV, and the whole circuit at TC = 8 just above the
 # highest, where READY is high on every sample (levels from the brownout_level bench)
-BROWNOUT_FLOOR := typ:0.80:0.84 slow_cold:0.99:1.03 fast_hot:0.63:0.67
+BROWNOUT_FLOOR := typ:0.89:0.99 slow_cold:0.90:1.03 fast_hot:0.90:0.97
 .PHONY: brownout-floor
 
 brownout-floor: all

@@ -208,8 +208,96 @@ Brown-out level far below the supply range at fast_hot
    VDD. There the electrode's 3.5 V edge at the start of a pulse lifts BAL_EN to 0.40 V through the balance
    switch's gate-drain capacitance, which is over half of the 0.67 V supply. The balance switch's current during
    that nanosecond was not measured. The level therefore gets a floor near 0.9 V at every corner with mismatch,
-   as a lower limit on the project's brown-out level row. That floor is not built yet and is listed in
-   ``signoff/pending``.
+   as a lower limit on the project's brown-out level row (next entry).
+
+Brown-out level spread over temperature and process
+   The level was the sum of two thresholds, VSG(MP9) + VGS(MN3), and both fall with temperature. On the schematic
+   without mismatch it was 0.922, 0.802 and 0.689 V at tt and 0, 37 and 70 C, and 0.863 V at ss and 0.742 V at ff
+   at 37 C (``signoff sim ... brownout_level --schematic --at temp=0,70`` and ``--corner slow_cold,fast_hot --at
+   temp=37``, 2026-12-24). Temperature alone moved the level by 233 mV (-3.3 mV/K) and process by about 60 mV
+   each way, and the corners add the two, so no sizing of those two devices could hold it within 75 mV of 0.955 V.
+
+   The detector now compares VDD against one VGS plus a PTAT drop. MN3 (sg13_hv, 0.3/100 um) has its gate on VDD
+   and its source on ``ptat``, the top of R3, a string of 76 segments of the multiplier's unit to VSS. MP8 (2.4/15
+   um, 7.4 nA from pbias) pulls MN3's drain, ``sense``, up. MN3 takes MP8's current once VDD exceeds VGS(MN3)
+   plus n times the drop on R3. That drop is the multiplier's PTAT drop scaled by 76/88 and by the ratio of the
+   currents, so it does not depend on the resistor corner, and the body effect multiplies it by n (about 1.35) at
+   MN3's gate. At L = 100 um MN3 is in moderate inversion, where its VGS falls about 1.1 mV/K, and the two slopes
+   nearly cancel. Two inverters bring ``sense`` to the full-swing flag
+   ``vdd_low``: MP9 and MN9 of thick oxide, so that the 0.08 to 0.2 V that ``sense`` keeps above VSS while VDD is
+   good leaves MN9 off, then MP14 against MN4, an nbias sink that MP11 can still overpower on a fast drop. MN10, a
+   thick-oxide diode, clamps ``sense`` near 0.6 V during a brown-out so that it has less far to fall on the way up.
+   The PTAT part is not taken from V_TH or one of its taps, because a gate there would couple VDD steps into the
+   oscillator's threshold. The static current is MP8's 7.4 nA
+   while VDD is good, against 4.4 nA for MP8 and the old MN4 before. The inverters carry current only while they
+   switch, and MN4 carries current only during a brown-out.
+
+   With 20 mismatch samples on the extracted cell (``signoff sim signoff/paceguard.toml brownout_level --corner C
+   --samples 20 -j 2``, 2026-12-24):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - READY falls (V)
+        - Level (V)
+        - Margin (V)
+      * - typ
+        - 0.8986 to 0.9348
+        - 0.9543 to 0.9820
+        - 0.8043 to 0.8581
+      * - slow_cold
+        - 0.9098 to 0.9457
+        - 0.9986 to 1.0238
+        - 0.8986 to 0.9238
+      * - fast_hot
+        - 0.9030 to 0.9330
+        - 0.9331 to 0.9617
+        - 0.7346 to 0.8088
+
+   The level on the way up is 30 to 90 mV above the one on the way down, almost all of it the drawn cell's lag on
+   the 0.375 V/ms ramp (the schematic gives 16 to 18 mV). The worst samples are 19 mV above the floor at typ and
+   6 mV under the 1.03 V limit at slow_cold. A segment of R3 moves both by about 1.3 mV, so there is no room left to
+   move the level, and a later change that adds lag must take it out of the detector's speed.
+
+   READY still falls within 4 us of a 2 us dip to 0.8 V from 1.08 or 1.2 V, and within 11 us of a dip to 0.9 V from
+   1.08 V that lasts 10 us or more, while a 2 us dip to 0.9 V does not clear it. A square VDD between 1.08 and
+   1.32 V with 1 us edges left READY high at every corner. These are scratch transients of the schematic cell
+   alone, run outside the sign-off command (2026-12-24). With the detector the reference_startup figure, which ends
+   at READY's rising edge, rose from 267.96, 493.30 and 160.93 us to 332.13, 621.59 and 209.95 us at typ, slow_cold
+   and fast_hot (``signoff sim ... startup``, 2026-12-24), since ``vdd_low`` clears only once the reference has
+   brought MP8's current up.
+
+   The whole-circuit ``brownout`` bench at typ still gives no pulse in a dip, no overlap and a reset (dip_pulses 0,
+   overlap_ns 0, reset_seen 1), and the ``idle`` bench gives 67.82 nA at typ, 46.78 nA of it analog (``signoff sim
+   ... brownout`` and ``idle --corner typ``, 2026-12-24). The model at fast_hot and 0.90 V, the lowest level of the
+   fast_hot samples rounded down to 10 mV, gives an interval of 308.83 to 310.04 ms on 11 of 20 samples (``signoff
+   sim ... model --corner fast_hot --at vdd=0.90 --samples 20 -j 2``, 2026-12-24). The other 9 stopped in the test
+   view at 37 C and 1.2 V, before the supply of the run mattered. In 7 the threshold moved by more than 1 mV during
+   a DC sweep (by up to 0.21 V, a reference left partly started) or the ramp-current sweep reached the threshold,
+   one stopped on a NaN in all three attempts, and one read a comparator or reset time outside its window. The
+   cause is not found yet, and the interval rows at 1.08 and 1.32 V use the same test view.
+
+Brown-out flag left 0.2 V above VSS
+   With MN3's drain as the flag itself, ``vdd_low`` sat 0.13 to 0.2 V above VSS while VDD was good, because MN3's
+   source is at the PTAT drop. At fast_hot MN5 then held ``delay`` at 0.135 V and READY never rose (scratch
+   transient of the schematic cell at 1.32 V, 2026-12-24). A thick-oxide MN5 left READY high with the supply held at
+   0.45 and 0.6 V, and MN5 with its source on ``ptat`` left it high at 0.35 V at typ and 0.45 V at slow_cold. The
+   two inverters give a flag that reaches VSS, and the old MN5 keeps READY low from 0.45 V up, as before.
+
+Brown-out detector slow on the drawn cell
+   With 3.7 nA and 216 segments the extracted cell's level was 0.888 V on the way down and 0.980 to 1.021 V on the
+   way up (``signoff sim ... brownout_level --samples 0`` at each corner, 2026-12-24), against 0.918 and 0.933 to
+   0.952 V on the schematic. The degenerated comparator's transconductance is about 1/(n R3), and the drawn
+   ``sense`` carries 81 fF, so on the ramp it took about 100 us to reach the inverter's threshold. Twice the current
+   with half the string left a hysteresis of 56 to 106 mV. A probe of the slow_cold run showed each of the three
+   stages lagging by 12 to 19 mV, so MN9 went from 0.3/2 to 1/1 um, MN4 from 0.15/15 to 0.15/5 um, and the clamp
+   MN10 was added. Routing ``sense`` off the quiet tracks gave it 111 fF, 38 fF of it to ``ok``, and the flag never
+   cleared at slow_cold, so ``sense``, ``ok``, ``ptat`` and ``vdd_low`` are all quiet nets. A weaker MP14 (0.15/10
+   um) left READY high at a 0.35 V supply at typ and fast_hot, and a thick-oxide MP14 at 0.35 and 0.45 V, so MP14
+   stays 0.15/2 um. A clamp of 0.3/3 um conducted near the trip and lowered the level at fast_hot by 27 mV, so the
+   clamp is 0.3/10 um. The last 4 of 80 segments came out to bring the highest level at slow_cold from 1.032 V (one
+   sample of 20 over the limit) under 1.03 V.
 
 Output stage
 ------------

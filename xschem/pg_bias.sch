@@ -99,27 +99,28 @@ C {devices/lab_pin.sym} 820 470 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l56 lab=pbias}
 C {devices/lab_pin.sym} 820 530 0 1 {name=l57 lab=sense}
 C {devices/lab_pin.sym} 820 500 0 1 {name=l58 lab=vdd}
-T {3.7 nA from pbias: R3 then drops a
-fixed fraction of the multiplier's
-PTAT drop, whatever the resistor
-corner} 850 480 0 0 0.2 0.2 {}
+T {7.4 nA from pbias, so that R3 drops
+a fixed fraction of the multiplier's
+PTAT drop at any resistor corner;
+half as much lagged the drawn level
+by 60 to 100 mV on the slow ramp} 850 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 700 0 0 {name=MN3 l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 670 0 1 {name=l59 lab=sense}
 C {devices/lab_pin.sym} 780 700 0 0 {name=l60 lab=vdd}
 C {devices/lab_pin.sym} 820 730 0 1 {name=l61 lab=ptat}
 C {devices/lab_pin.sym} 820 700 0 1 {name=l62 lab=vss}
 T {sets the brown-out level with R3:
-takes MP8's 3.7 nA once VDD exceeds
+takes MP8's current once VDD exceeds
 its VGS plus n times the drop on R3.
-Moderate inversion at L 100u gives
--1.1 mV/K, which the PTAT drop on
-R3 and the body effect cancel} 850 680 0 0 0.2 0.2 {}
+At L 100u its VGS falls about
+1.1 mV/K, which R3's PTAT drop,
+raised by the body effect, cancels} 850 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 900 0 0 {name=R3[75:0] w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 870 0 0 {name=l105 lab=ptat,ptat[75:1]}
 C {devices/lab_pin.sym} 800 930 0 0 {name=l106 lab=ptat[75:1],vss}
-T {216 segments of the R1 unit, 34
-MOhm: 0.13 V at 3.7 nA, which puts
-the level near 0.95 V} 840 880 0 0 0.2 0.2 {}
+T {76 segments of the R1 unit, 12
+MOhm: 0.08 V at 7.4 nA; a segment
+moves the level by about 1.3 mV} 840 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 500 0 0 {name=MP9 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 470 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l64 lab=sense}
@@ -135,21 +136,25 @@ C {devices/lab_pin.sym} 1220 670 0 1 {name=l67 lab=ok}
 C {devices/lab_pin.sym} 1180 700 0 0 {name=l68 lab=sense}
 C {devices/lab_pin.sym} 1220 730 0 1 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 1220 700 0 1 {name=l70 lab=vss}
-T {inverter to full swing} 1250 680 0 0 0.2 0.2 {}
+T {wide, so that ok falls soon after
+sense rises} 1250 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MP14 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l108 lab=ok}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l109 lab=vdd_low}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l110 lab=vdd}
-T {raises the brown-out flag} 1250 880 0 0 0.2 0.2 {}
+T {raises the brown-out flag; weak
+enough to let go of it soon after ok
+rises, and strong enough to hold it
+against MN4 at a 0.45 V supply} 1250 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MN4 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1070 0 1 {name=l111 lab=vdd_low}
 C {devices/lab_pin.sym} 1180 1100 0 0 {name=l112 lab=nbias}
 C {devices/lab_pin.sym} 1220 1130 0 1 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 1220 1100 0 1 {name=l114 lab=vss}
-T {2.6 nA sink: holds the flag at VSS,
-and is weak enough for MP11 to raise
-it on a fast drop} 1250 1080 0 0 0.2 0.2 {}
+T {nbias sink, three times MN6's: holds
+the flag at VSS, and MP11 still
+raises it on a fast drop} 1250 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 500 0 0 {name=MP10 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 470 0 1 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 1580 500 0 0 {name=l72 lab=pbias}
