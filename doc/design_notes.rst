@@ -222,14 +222,13 @@ Brown-out level spread over temperature and process
    um, 7.4 nA from pbias) pulls MN3's drain, ``sense``, up. MN3 takes MP8's current once VDD exceeds VGS(MN3)
    plus n times the drop on R3. That drop is the multiplier's PTAT drop scaled by 76/88 and by the ratio of the
    currents, so it does not depend on the resistor corner, and the body effect multiplies it by n (about 1.35) at
-   MN3's gate. At L = 100 um MN3 is in moderate inversion, where its VGS falls about 1.1 mV/K, and the two slopes
-   nearly cancel. Two inverters bring ``sense`` to the full-swing flag
-   ``vdd_low``: MP9 and MN9 of thick oxide, so that the 0.08 to 0.2 V that ``sense`` keeps above VSS while VDD is
+   MN3's gate. At L = 100 um MN3 is in moderate inversion, where its VGS falls by roughly 1 mV/K, and the two
+   slopes nearly cancel. Two inverters bring ``sense`` to the full-swing flag ``vdd_low``: MP9 and MN9 of thick oxide, so that the 0.13 to 0.16 V that ``sense`` keeps above VSS while VDD is
    good leaves MN9 off, then MP14 against MN4, an nbias sink that MP11 can still overpower on a fast drop. MN10, a
    thick-oxide diode, clamps ``sense`` near 0.6 V during a brown-out so that it has less far to fall on the way up.
    The PTAT part is not taken from V_TH or one of its taps, because a gate there would couple VDD steps into the
-   oscillator's threshold. The static current is MP8's 7.4 nA
-   while VDD is good, against 4.4 nA for MP8 and the old MN4 before. The inverters carry current only while they
+   oscillator's threshold. The static current is MP8's 7.4 nA while VDD is good, against 4.4 nA for MP8 and the old
+   MN4 before. The inverters carry current only while they
    switch, and MN4 carries current only during a brown-out.
 
    With 20 mismatch samples on the extracted cell (``signoff sim signoff/paceguard.toml brownout_level --corner C
@@ -255,16 +254,22 @@ Brown-out level spread over temperature and process
         - 0.9331 to 0.9617
         - 0.7346 to 0.8088
 
-   The level on the way up is 30 to 90 mV above the one on the way down, almost all of it the drawn cell's lag on
-   the 0.375 V/ms ramp (the schematic gives 16 to 18 mV). The worst samples are 19 mV above the floor at typ and
-   6 mV under the 1.03 V limit at slow_cold. A segment of R3 moves both by about 1.3 mV, so there is no room left to
-   move the level, and a later change that adds lag must take it out of the detector's speed.
+   The level on the way up is about 30 mV above the one on the way down at fast_hot, 50 mV at typ and 80 mV at
+   slow_cold, almost all of it the drawn cell's lag on the 0.375 V/ms ramp. On the schematic without mismatch the
+   level is 0.927 to 0.951 V on the way down and 0.931 to 0.968 V on the way up at the three corners, and 0.922,
+   0.934 and 0.945 V on the way down at tt and 0, 37 and 70 C (``signoff sim ... brownout_level --schematic``,
+   2026-12-24). The worst samples are 19 mV above the floor at typ and 6 mV under the 1.03 V limit at slow_cold. A
+   segment of R3 moves both by an estimated 1.5 mV, so the level can move by only a few segments, and a later change
+   that adds lag on the drawn cell must be paid for in the detector's speed.
 
-   READY still falls within 4 us of a 2 us dip to 0.8 V from 1.08 or 1.2 V, and within 11 us of a dip to 0.9 V from
-   1.08 V that lasts 10 us or more, while a 2 us dip to 0.9 V does not clear it. A square VDD between 1.08 and
-   1.32 V with 1 us edges left READY high at every corner. These are scratch transients of the schematic cell
-   alone, run outside the sign-off command (2026-12-24). With the detector the reference_startup figure, which ends
-   at READY's rising edge, rose from 267.96, 493.30 and 160.93 us to 332.13, 621.59 and 209.95 us at typ, slow_cold
+   Short dips were run as scratch transients of the schematic cell alone, outside the sign-off command
+   (2026-12-24). READY falls in a 2 us dip to 0 V at every corner. A 2 us dip to 0.8 V from 1.2 V clears it at typ
+   and fast_hot but not at slow_cold, a 2 us dip to 0.8 V from 1.08 V only at fast_hot, and a 2 us dip to 0.9 V at
+   no corner. A dip to 0.9 V from 1.08 V that lasts 10 us clears it at every corner, 6 to 11 us after the dip
+   starts. The earlier detector, in the same decks, cleared READY in neither 2 us dip to 0.8 V except the one from
+   1.08 V at slow_cold. A square VDD between 1.08 and 1.32 V with 1 us edges leaves READY high at every corner.
+
+   With the detector the reference_startup figure, which ends at READY's rising edge, rose from 267.96, 493.30 and 160.93 us to 332.13, 621.59 and 209.95 us at typ, slow_cold
    and fast_hot (``signoff sim ... startup``, 2026-12-24), since ``vdd_low`` clears only once the reference has
    brought MP8's current up.
 
@@ -287,12 +292,13 @@ Brown-out flag left 0.2 V above VSS
 
 Brown-out detector slow on the drawn cell
    With 3.7 nA and 216 segments the extracted cell's level was 0.888 V on the way down and 0.980 to 1.021 V on the
-   way up (``signoff sim ... brownout_level --samples 0`` at each corner, 2026-12-24), against 0.918 and 0.933 to
-   0.952 V on the schematic. The degenerated comparator's transconductance is about 1/(n R3), and the drawn
+   way up (``signoff sim ... brownout_level --samples 0`` at each corner, 2026-12-24), against 0.918 to 0.935 and 0.933
+   to 0.952 V on the schematic. The degenerated comparator's transconductance is about 1/(n R3), and the drawn
    ``sense`` carries 81 fF, so on the ramp it took about 100 us to reach the inverter's threshold. Twice the current
-   with half the string left a hysteresis of 56 to 106 mV. A probe of the slow_cold run showed each of the three
-   stages lagging by 12 to 19 mV, so MN9 went from 0.3/2 to 1/1 um, MN4 from 0.15/15 to 0.15/5 um, and the clamp
-   MN10 was added. Routing ``sense`` off the quiet tracks gave it 111 fF, 38 fF of it to ``ok``, and the flag never
+   with half the string (7.4 nA, 108 segments) left a hysteresis of 56 to 106 mV. A probe of that run at slow_cold
+   showed ``sense`` 33 mV late on the way up, with the flag another 25 mV behind it, and the first inverter 17 mV
+   late on the way down, so the clamp MN10 was added, MN9 went from 0.3/2 to 1/1 um and MN4 from 0.15/15 to 0.15/5
+   um. The same probe of the final cell gives 12 to 19 mV for each stage. Routing ``sense`` off the quiet tracks gave it 111 fF, 38 fF of it to ``ok``, and the flag never
    cleared at slow_cold, so ``sense``, ``ok``, ``ptat`` and ``vdd_low`` are all quiet nets. A weaker MP14 (0.15/10
    um) left READY high at a 0.35 V supply at typ and fast_hot, and a thick-oxide MP14 at 0.35 and 0.45 V, so MP14
    stays 0.15/2 um. A clamp of 0.3/3 um conducted near the trip and lowered the level at fast_hot by 27 mV, so the

@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 1220 470 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l64 lab=sense}
 C {devices/lab_pin.sym} 1220 530 0 1 {name=l65 lab=ok}
 C {devices/lab_pin.sym} 1220 500 0 1 {name=l66 lab=vdd}
-T {sense sits 0.13 to 0.2 V above VSS
+T {sense sits 0.13 to 0.16 V above VSS
 while VDD is good: thick oxide keeps
 MN9 off there, and W/L 0.15 keeps
 the crowbar current near 1 nA
