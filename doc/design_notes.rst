@@ -217,19 +217,19 @@ Brown-out level spread over temperature and process
    temp=37``, 2026-12-24). Temperature alone moved the level by 233 mV (-3.3 mV/K) and process by about 60 mV
    each way, and the corners add the two, so no sizing of those two devices could hold it within 75 mV of 0.955 V.
 
-   The detector now compares VDD against one VGS plus a PTAT drop. MN3 (sg13_hv, 0.3/100 um) has its gate on VDD
-   and its source on ``ptat``, the top of R3, a string of 76 segments of the multiplier's unit to VSS. MP8 (2.4/15
-   um, 7.4 nA from pbias) pulls MN3's drain, ``sense``, up. MN3 takes MP8's current once VDD exceeds VGS(MN3)
-   plus n times the drop on R3. That drop is the multiplier's PTAT drop scaled by 76/88 and by the ratio of the
-   currents, so it does not depend on the resistor corner, and the body effect multiplies it by n (about 1.35) at
-   MN3's gate. At L = 100 um MN3 is in moderate inversion, where its VGS falls by roughly 1 mV/K, and the two
-   slopes nearly cancel. Two inverters bring ``sense`` to the full-swing flag ``vdd_low``: MP9 and MN9 of thick oxide, so that the 0.13 to 0.16 V that ``sense`` keeps above VSS while VDD is
-   good leaves MN9 off, then MP14 against MN4, an nbias sink that MP11 can still overpower on a fast drop. MN10, a
-   thick-oxide diode, clamps ``sense`` near 0.6 V during a brown-out so that it has less far to fall on the way up.
-   The PTAT part is not taken from V_TH or one of its taps, because a gate there would couple VDD steps into the
-   oscillator's threshold. The static current is MP8's 7.4 nA while VDD is good, against 4.4 nA for MP8 and the old
-   MN4 before. The inverters carry current only while they
-   switch, and MN4 carries current only during a brown-out.
+   The detector now compares VDD against one VGS plus a PTAT drop. MN3 (sg13_hv, 0.3/100 um) has its gate on VDD and
+   its source on ``ptat``, the top of R3, a string of 76 segments of the multiplier's unit to VSS. MP8 (2.4/15 um,
+   7.4 nA from pbias) pulls MN3's drain, ``sense``, up. MN3 takes MP8's current once VDD exceeds VGS(MN3) plus n
+   times the drop on R3. That drop is the multiplier's PTAT drop scaled by 76/88 and by the ratio of the currents, so
+   it does not depend on the resistor corner, and the body effect multiplies it by n (about 1.3) at MN3's gate. At a
+   length of 100 um MN3 is in moderate inversion, where its VGS falls by roughly 1 mV/K, and the two slopes nearly cancel.
+   Two inverters bring ``sense`` to the full-swing flag ``vdd_low``: MP9 and MN9 of thick oxide, so that the 0.13 to
+   0.16 V that ``sense`` keeps above VSS while VDD is good leaves MN9 off, then MP14 against MN4, an nbias sink that
+   MP11 can still overpower on a fast drop. MN10, a thick-oxide diode, clamps ``sense`` near 0.6 V during a brown-out
+   so that it has less far to fall on the way up. The PTAT part is not taken from V_TH or one of its taps, because a
+   gate there would couple VDD steps into the oscillator's threshold. The static current is MP8's 7.4 nA while VDD is
+   good, against 4.4 nA for MP8 and the old MN4 before. The inverters carry current only while they switch, and MN4
+   carries current only during a brown-out.
 
    With 20 mismatch samples on the extracted cell (``signoff sim signoff/paceguard.toml brownout_level --corner C
    --samples 20 -j 2``, 2026-12-24):
@@ -259,7 +259,7 @@ Brown-out level spread over temperature and process
    level is 0.927 to 0.951 V on the way down and 0.931 to 0.968 V on the way up at the three corners, and 0.922,
    0.934 and 0.945 V on the way down at tt and 0, 37 and 70 C (``signoff sim ... brownout_level --schematic``,
    2026-12-24). The worst samples are 19 mV above the floor at typ and 6 mV under the 1.03 V limit at slow_cold. A
-   segment of R3 moves both by an estimated 1.5 mV, so the level can move by only a few segments, and a later change
+   segment of R3 moves both by an estimated 1.5 mV (n times the drop of one segment), so the level can move by only a few segments, and a later change
    that adds lag on the drawn cell must be paid for in the detector's speed.
 
    Short dips were run as scratch transients of the schematic cell alone, outside the sign-off command
@@ -269,9 +269,9 @@ Brown-out level spread over temperature and process
    starts. The earlier detector, in the same decks, cleared READY in neither 2 us dip to 0.8 V except the one from
    1.08 V at slow_cold. A square VDD between 1.08 and 1.32 V with 1 us edges leaves READY high at every corner.
 
-   With the detector the reference_startup figure, which ends at READY's rising edge, rose from 267.96, 493.30 and 160.93 us to 332.13, 621.59 and 209.95 us at typ, slow_cold
-   and fast_hot (``signoff sim ... startup``, 2026-12-24), since ``vdd_low`` clears only once the reference has
-   brought MP8's current up.
+   With the detector the reference_startup figure, which ends at READY's rising edge, rose from 267.96, 493.30 and
+   160.93 us to 332.13, 621.59 and 209.95 us at typ, slow_cold and fast_hot (``signoff sim ... startup``,
+   2026-12-24), since ``vdd_low`` clears only once the reference has brought MP8's current up.
 
    The whole-circuit ``brownout`` bench at typ still gives no pulse in a dip, no overlap and a reset (dip_pulses 0,
    overlap_ns 0, reset_seen 1), and the ``idle`` bench gives 67.82 nA at typ, 46.78 nA of it analog (``signoff sim
@@ -292,18 +292,18 @@ Brown-out flag left 0.2 V above VSS
 
 Brown-out detector slow on the drawn cell
    With 3.7 nA and 216 segments the extracted cell's level was 0.888 V on the way down and 0.980 to 1.021 V on the
-   way up (``signoff sim ... brownout_level --samples 0`` at each corner, 2026-12-24), against 0.918 to 0.935 and 0.933
-   to 0.952 V on the schematic. The degenerated comparator's transconductance is about 1/(n R3), and the drawn
+   way up (``signoff sim ... brownout_level --samples 0`` at each corner, 2026-12-24), against 0.918 to 0.935 and
+   0.933 to 0.952 V on the schematic. The degenerated comparator's transconductance is about 1/(n R3), and the drawn
    ``sense`` carries 81 fF, so on the ramp it took about 100 us to reach the inverter's threshold. Twice the current
    with half the string (7.4 nA, 108 segments) left a hysteresis of 56 to 106 mV. A probe of that run at slow_cold
    showed ``sense`` 33 mV late on the way up, with the flag another 25 mV behind it, and the first inverter 17 mV
    late on the way down, so the clamp MN10 was added, MN9 went from 0.3/2 to 1/1 um and MN4 from 0.15/15 to 0.15/5
-   um. The same probe of the final cell gives 12 to 19 mV for each stage. Routing ``sense`` off the quiet tracks gave it 111 fF, 38 fF of it to ``ok``, and the flag never
-   cleared at slow_cold, so ``sense``, ``ok``, ``ptat`` and ``vdd_low`` are all quiet nets. A weaker MP14 (0.15/10
-   um) left READY high at a 0.35 V supply at typ and fast_hot, and a thick-oxide MP14 at 0.35 and 0.45 V, so MP14
-   stays 0.15/2 um. A clamp of 0.3/3 um conducted near the trip and lowered the level at fast_hot by 27 mV, so the
-   clamp is 0.3/10 um. The last 4 of 80 segments came out to bring the highest level at slow_cold from 1.032 V (one
-   sample of 20 over the limit) under 1.03 V.
+   um. The same probe of the final cell gives 12 to 19 mV for each stage. Routing ``sense`` off the quiet tracks gave
+   it 111 fF, 38 fF of it to ``ok``, and the flag never cleared at slow_cold, so ``sense``, ``ok``, ``ptat`` and
+   ``vdd_low`` are all quiet nets. A weaker MP14 (0.15/10 um) left READY high at a 0.35 V supply at typ and fast_hot,
+   and a thick-oxide MP14 at 0.35 and 0.45 V, so MP14 stays 0.15/2 um. A clamp of 0.3/3 um conducted near the trip
+   and lowered the level at fast_hot by 27 mV, so the clamp is 0.3/10 um. The last 4 of 80 segments came out to bring
+   the highest level at slow_cold from 1.032 V (one sample of 20 over the limit) under 1.03 V.
 
 Output stage
 ------------
