@@ -222,14 +222,14 @@ Brown-out level spread over temperature and process
    7.4 nA from pbias) pulls MN3's drain, ``sense``, up. MN3 takes MP8's current once VDD exceeds VGS(MN3) plus n
    times the drop on R3. That drop is the multiplier's PTAT drop scaled by 76/88 and by the ratio of the currents, so
    it does not depend on the resistor corner, and the body effect multiplies it by n (about 1.3) at MN3's gate. At a
-   length of 100 um MN3 is in moderate inversion, where its VGS falls by roughly 1 mV/K, and the two slopes nearly cancel.
-   Two inverters bring ``sense`` to the full-swing flag ``vdd_low``: MP9 and MN9 of thick oxide, so that the 0.13 to
-   0.16 V that ``sense`` keeps above VSS while VDD is good leaves MN9 off, then MP14 against MN4, an nbias sink that
-   MP11 can still overpower on a fast drop. MN10, a thick-oxide diode, clamps ``sense`` near 0.6 V during a brown-out
-   so that it has less far to fall on the way up. The PTAT part is not taken from V_TH or one of its taps, because a
-   gate there would couple VDD steps into the oscillator's threshold. The static current is MP8's 7.4 nA while VDD is
-   good, against 4.4 nA for MP8 and the old MN4 before. The inverters carry current only while they switch, and MN4
-   carries current only during a brown-out.
+   length of 100 um MN3 is in moderate inversion, where its VGS falls by roughly 1 mV/K, and the two slopes nearly
+   cancel. Two inverters bring ``sense`` to the full-swing flag ``vdd_low``: MP9 and MN9 of thick oxide, so that the
+   0.13 to 0.16 V that ``sense`` keeps above VSS while VDD is good leaves MN9 off, then MP14 against MN4, an nbias
+   sink that MP11 can still overpower on a fast drop. MN10, a thick-oxide diode, clamps ``sense`` near 0.6 V during a
+   brown-out so that it has less far to fall on the way up. The PTAT part is not taken from V_TH or one of its taps,
+   because a gate there would couple VDD steps into the oscillator's threshold. The static current is MP8's 7.4 nA
+   while VDD is good, against 4.4 nA for MP8 and the old MN4 before. The inverters carry current only while they
+   switch, and MN4 carries current only during a brown-out.
 
    With 20 mismatch samples on the extracted cell (``signoff sim signoff/paceguard.toml brownout_level --corner C
    --samples 20 -j 2``, 2026-12-24):
@@ -259,8 +259,8 @@ Brown-out level spread over temperature and process
    level is 0.927 to 0.951 V on the way down and 0.931 to 0.968 V on the way up at the three corners, and 0.922,
    0.934 and 0.945 V on the way down at tt and 0, 37 and 70 C (``signoff sim ... brownout_level --schematic``,
    2026-12-24). The worst samples are 19 mV above the floor at typ and 6 mV under the 1.03 V limit at slow_cold. A
-   segment of R3 moves both by an estimated 1.5 mV (n times the drop of one segment), so the level can move by only a few segments, and a later change
-   that adds lag on the drawn cell must be paid for in the detector's speed.
+   segment of R3 moves both by an estimated 1.5 mV (n times the drop of one segment), so the level can move by only a
+   few segments, and a later change that adds lag on the drawn cell must be paid for in the detector's speed.
 
    Short dips were run as scratch transients of the schematic cell alone, outside the sign-off command
    (2026-12-24). READY falls in a 2 us dip to 0 V at every corner. A 2 us dip to 0.8 V from 1.2 V clears it at typ
