@@ -352,14 +352,14 @@ These items are open and stand in ``signoff/pending`` with their best figures:
 - The routed logic block carries one marker for each of the 15 global density rules of the kit's deck. They are
   met on the finished chip after fill, which is not drawn yet.
 - With the core supply moving across its range (squares, a sine and single steps from 1.08 to 1.32 V), one period
-  changes by up to 11 % at typ against the 2 % row. Holding pbias and V_TH brought it to about 2 % but widened the
-  trim step at slow_cold, so no hold is in the cell yet.
-- With the core supply stalled near 0.69 V during a pulse, the pass switch can stay on at slow_cold. A resized level
-  shifter meets the stalled-supply rows at every corner, but it is not in the cell until the brown-out bench runs
-  with it.
-- One planted start-up slip (the start-up capacitor on VDD) moves no row, because the drawn reference starts from
-  a 100 us supply ramp without its start-up branch. A slower ramp is not simulated.
-- READY stays high down to 0.635 V at fast_hot, where the model's interval falls to 297.5 ms for one sample. The
-  brown-out level is to get a floor near 0.9 V at every corner.
+  changes by up to 2.21 % at slow_cold against the 2 % row, and by 1.48 % at typ and 1.99 % at fast_hot, with pbias
+  and V_TH shielded and held by 4 pF each (``signoff sim ... ripple`` on the extracted core, 2026-12-24). What is
+  left is a supply step during the comparator's decision.
+- READY's rising edge couples about 0.9 fF into the reference's ramp-current output, so the start-up figure ends at
+  that edge rather than at the reference's settling.
+- With the resized level shifter, the brown-out bench at fast_hot tripped the detector in one 7 ns step as a dip
+  during a pulse began, until a 37 fF capacitor was put on the detector's node; whether that trip is physical or an
+  artefact of the solver is not known. Some other sizes of the shifter's latch slow the whole-circuit runs 3 to 36
+  times while idle, for a reason not yet traced, and the cell avoids them.
 - The level shifter, the switches and the interconnect between the core's cells are not drawn, and the 5 pF of
   electrode pad capacitance is an estimate.

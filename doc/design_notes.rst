@@ -273,6 +273,10 @@ Brown-out level spread over temperature and process
         - 0.9331 to 0.9617
         - 0.7346 to 0.8088
 
+   These samples ran on the cell before the 4 pF holds of pbias and V_TH. On the held cell at slow_cold, the
+   corner nearest both limits, READY falls at 0.9068 to 0.9488 V and rises at 0.9939 to 1.0271 V (same command,
+   2026-12-24), 3 mV under the 1.03 V limit.
+
    The level on the way up is about 30 mV above the one on the way down at fast_hot, 50 mV at typ and 80 mV at
    slow_cold, almost all of it the drawn cell's lag on the 0.375 V/ms ramp. On the schematic without mismatch the
    level is 0.927 to 0.951 V on the way down and 0.931 to 0.968 V on the way up at the three corners, and 0.922,
@@ -300,7 +304,8 @@ Brown-out level spread over temperature and process
    view at 37 C and 1.2 V, before the supply of the run mattered. In 7 the threshold moved by more than 1 mV during
    a DC sweep (by up to 0.21 V, a reference left partly started) or the ramp-current sweep reached the threshold,
    one stopped on a NaN in all three attempts, and one read a comparator or reset time outside its window. The
-   cause is not found yet, and the interval rows at 1.08 and 1.32 V use the same test view.
+   interval rows at 1.08 and 1.32 V use the same test view; the cause and its fix are under Model, "Model bench
+   without a figure at fast_hot".
 
 Brown-out flag left 0.2 V above VSS
    With MN3's drain as the flag itself, ``vdd_low`` sat 0.13 to 0.2 V above VSS while VDD was good, because MN3's
@@ -1034,6 +1039,13 @@ Supply ripple shortens the period
    The largest trim step at slow_cold is the 1.92 % of the cell without holds, against 2.12 % with the first
    attempt's holds. The trim rows at typ have no figure on this cell, and the bench was not run there again.
 
+   On the same cell with the brown-out detector of the floor (``signoff sim signoff/paceguard.toml trim --corner
+   typ``, 2026-12-24, 12 min 54 s), the first attempt stopped on the all-NaN solution at 6.7246 ms, as code 7's
+   reset let go: the ramp had begun to rise, ``pg_ramp``'s slow node stood at 0.43 V, and the 500 kHz pacing gave
+   steps of 44 to 159 ns (a scratch copy of the deck that saved those nodes, which stopped at the same time). The
+   second attempt, with the maximum step at 0.9 of the output step, ran through: -28.903 %, +26.975 %, largest step
+   1.872 % and monotonic. model/trim.py's typical curve now comes from that run, 509.59 us at code 16.
+
    ``signoff run signoff/pg_osc_core.toml -j 1`` on the layout of commit 38f44cd ended SIGNOFF PASS (2026-12-24),
    with its supply row at 0.784, 0.971 and 0.682 % at typ, slow_cold and fast_hot. The shields and the two 4 pF
    MIMs grow ``pg_bias`` from 54,006 to 75,621 um².
@@ -1081,6 +1093,25 @@ First operating point in a partly started reference
    at slow_cold, sample 9, 1.08 V. The threshold is read at the third sweep point and checked against the rest of
    the sweep. With trim code 1 or 2 at 0 C the operating point fell back to a transient one that cost seconds, so
    the DC sweeps run at code 0.
+
+Model bench without a figure at fast_hot
+   On the core with its holds and the new brown-out detector, 6 of the first 16 samples of ``signoff sim
+   signoff/paceguard.toml model --corner fast_hot --at vdd=1.08 --samples 20 -j 2`` (2026-12-24) gave no figure:
+   the threshold moved by 5 to 9 mV between the first sweep points, the ramp-current or offset sweep failed its
+   checks, or the clock was high from the start of the transient. A print of the reference's nodes over the first
+   sweep of sample 1 in a scratch copy of its deck showed the cause: Newton, gmin stepping and source stepping all
+   failed from the nodesets, and ngspice's transient operating point, 10 us long by default, ended with the start-up
+   node ``kick`` at 1.175 V rather than VDD, ``delay`` at 21 mV and READY low. MP7 still fed the reference, so V_TH
+   read 0.298 V at the first two points and 0.306 V once the third point's Newton reached the running state. The
+   4 pF holds, charged by nanoamps, and ``delay``'s 0.5 pF make the state that such a short transient leaves far
+   from the running one.
+
+   The bench now gives the start-up and brown-out nodes their running levels as nodesets (sample 6 then reached the
+   operating point by gmin stepping in 2.2 s rather than 12.8 s through the fallback) and sets ngspice's transient
+   operating point to 3 ms in 1 us steps with ``optran 1 1 1 1u 3m 0``, five times the slowest start of the
+   reference. Sample 1's first sweep then holds V_TH at 0.30605 V at every point, with kick 25 uV under VDD; the
+   operating point reached by Newton from the third point read 0.30576 V, so the two differ by 0.1 % of the
+   threshold, within the DC tolerance of reltol 1e-4 on these nanoamp nodes.
 
 Ramp start above VSS
    The ramp starts about 0.4 mV above VSS, because pg_ramp's slow node couples 4 fF into the ramp while it finishes

@@ -347,9 +347,13 @@ against these findings. Findings marked as not built yet are held in ``signoff/p
    * - D12
      - READY rises at 0.654 V at fast_hot, where the period is 2.6 % short of its 1.08 V value.
      - Medium
-     - Not built yet. The model at the lowest level of each corner gave 297.47 ms at fast_hot
-       (``make brownout-floor`` before the holds, 2026-12-23), so the level is to get a floor near 0.9 V.
-     - ``signoff/pending`` (brownout_floor)
+     - The brown-out detector now compares VDD against one VGS plus a PTAT drop, so its level has a floor: READY
+       falls at 0.8986 to 0.9348, 0.9098 to 0.9457 and 0.9030 to 0.9330 V at typ, slow_cold and fast_hot with 20
+       samples on the cell before the holds, and at 0.9068 to 0.9488 V at slow_cold on the held cell, whose level
+       on the way up is 0.9939 to 1.0271 V there (``signoff sim ... brownout_level --samples 20``, 2026-12-24).
+       The design notes say that the floor, not a run down to the level, answers this finding.
+     - ``brownout_level`` at every corner with 20 samples (brownout_level, brownout_floor at least 0.88 V,
+       brownout_margin); design notes, "Brown-out level spread over temperature and process"
    * - D13
      - The note on the extracted capacitance blamed the wrong nets for the slow solver.
      - Minor

@@ -56,17 +56,27 @@ let capacitance = -imag(i(vforce)) / (2 * pi * 10)
 echo "capacitance_{name} = $&capacitance"
 """
 
-# Start each operating point near the running reference. From ngspice's default guess the transient's operating
+# Start each operating point near the running reference, with the start-up and brown-out nodes at their running
+# levels: kick, ok, delay and READY at VDD, vdd_low and settled at VSS. From ngspice's default guess the operating
 # point can land in a partly started reference with the threshold near 0.1 V, and the clock is then high from the
-# start.
+# start. The levels of the start-up and brown-out nodes let Newton reach the operating point on more samples; where
+# it still fails, the transient operating point set in the control section takes over (design notes, "Model bench
+# without a figure at fast_hot").
 NODESET = """\
-.nodeset v(xcore.pbias)={pbias:.3f} v(xcore.xbias.nbias)=0.15 v(xcore.vth)=0.3
+.nodeset v(xcore.pbias)={pbias:.3f} v(xcore.xbias.nbias)=0.15 v(xcore.vth)=0.3 v(xcore.xbias.sense)=0.13
++ v(xcore.xbias.ptat)=0.08 v(xcore.xbias.kick)={vdd:.3f} v(xcore.xbias.ok)={vdd:.3f} v(xcore.xbias.delay)={vdd:.3f}
++ v(ready)={vdd:.3f} v(xcore.xbias.vdd_low)=0 v(xcore.xbias.settled)=0
 """
 
 CONTROL = """\
 .control
 option temp = {temp}
 alter vdd dc = {vdd}
+
+* Where Newton, gmin stepping and source stepping all fail, ngspice finds the operating point by a transient of its
+* own, 10 us long unless set. That left the start-up and brown-out nodes partly charged on some samples at fast_hot,
+* so let it run 3 ms, five times the slowest start of the reference at any corner, in 1 us steps.
+optran 1 1 1 1u 3m 0
 
 * Run the DC sweeps at code 0, because with some codes the operating point at 0 C falls back to a transient
 * one that costs seconds. The forced ramp makes the code matter only through the switches' leakage.
@@ -190,7 +200,7 @@ def deck(view, temp, vdd, code, tester, folder, max_step):
             "",
             "vdd vdd 0 dc 1.2",
             CIRCUIT.format(trim_sources=trim_sources, trim_drivers=trim_drivers, clock_pins=clock_pins),
-            NODESET.format(pbias=vdd - 0.3)]
+            NODESET.format(pbias=vdd - 0.3, vdd=vdd)]
     control = CONTROL.format(
         temp=temp, vdd=vdd, code_levels_statics=code_levels(0, vdd), folder=folder, view=view,
         code_levels_full=code_levels(period.CODES - 1, vdd), code_levels=code_levels(code, vdd), tstop="3m",

@@ -22,13 +22,14 @@ BALANCE_END = 82
 # budget kept for trim resolution and period prediction.
 RESOLUTION = 0.005
 
-# Period at each code against code 16, from the trim bench on the extracted core at typ, sign-off run of
-# 2026-12-23 (periods in us, code 0 to 31). The tester has no other knowledge of the array.
+# Period at each code against code 16, from the trim bench on the extracted core at typ with its holds and
+# brown-out floor (signoff sim of 2026-12-24; periods in us, code 0 to 31). The tester has no other knowledge of
+# the array.
 TYPICAL_PERIODS_US = (
-    361.499, 370.615, 379.895, 389.001, 398.461, 407.57, 416.852, 425.939,
-    435.043, 444.148, 453.418, 462.51, 471.95, 481.05, 490.31, 499.39,
-    508.93, 518.02, 527.28, 536.36, 545.8, 554.88, 564.14, 573.22,
-    582.29, 591.37, 600.63, 609.7, 619.13, 628.21, 637.45, 646.51,
+    362.304, 371.417, 380.686, 389.774, 399.237, 408.33, 417.596, 426.677,
+    435.763, 444.863, 454.118, 463.19, 472.63, 481.72, 490.97, 500.05,
+    509.59, 518.66, 527.91, 536.99, 546.42, 555.5, 564.73, 573.79,
+    582.88, 591.94, 601.18, 610.24, 619.67, 628.74, 637.97, 647.05,
 )
 RATIOS = tuple(period / TYPICAL_PERIODS_US[MIDDLE] for period in TYPICAL_PERIODS_US)
 

@@ -79,11 +79,11 @@ def test_target_leaves_equal_margins():
 
 
 @pytest.mark.parametrize("test_us, code, count", [
-    (508.93, 16, 669),   # the typical die: 340.296 / 0.50893 = 668.6
-    (515.0, 15, 673),    # slow of nominal: 505.35 us at code 15, 340.296 / 0.50535 = 673.4
-    (505.0, 17, 662),    # fast of nominal: 514.02 us at code 17, 340.296 / 0.51402 = 662.0
-    (720.0, 0, 665),     # bottom of the range: 511.43 us at code 0, 665.4
-    (380.0, 31, 705),    # top of the range: 482.73 us at code 31, 704.9
+    (509.59, 16, 668),   # the typical die: 340.296 / 0.50959 = 667.8
+    (515.0, 15, 673),    # slow of nominal: 515 * 500.05 / 509.59 = 505.36 us at code 15, 340.296 / 0.50536 = 673.4
+    (505.0, 17, 662),    # fast of nominal: 505 * 518.66 / 509.59 = 513.99 us at code 17, 340.296 / 0.51399 = 662.1
+    (720.0, 0, 665),     # bottom of the range: 720 * 362.304 / 509.59 = 511.90 us at code 0, 664.8
+    (380.0, 31, 705),    # top of the range: 380 * 647.05 / 509.59 = 482.50 us at code 31, 705.3
 ])
 def test_trim_picks_code_and_count(test_us, code, count):
     print(f"TEST period {test_us} us: expecting code {code}, count {count}")
@@ -91,14 +91,14 @@ def test_trim_picks_code_and_count(test_us, code, count):
 
 
 def test_trim_picks_nearest_in_both_orders():
-    # 505.35 us at code 15 and 515.0 us at code 16 against 510 us: code 15 is 4.65 us off, code 16 5.0 us
+    # 505.36 us at code 15 and 515.0 us at code 16 against 510 us: code 15 is 4.64 us off, code 16 5.0 us
     assert trim.pick_code(515.0e-6) == 15
-    # 505.0 us at code 16 and 514.02 us at code 17: code 17 is 4.02 us off, code 16 5.0 us
+    # 505.0 us at code 16 and 513.99 us at code 17: code 17 is 3.99 us off, code 16 5.0 us
     assert trim.pick_code(505.0e-6) == 17
 
 
 def test_a_period_out_of_reach_fails():
-    # 250 us gives 317.6 us at code 31, which needs 1071 counts
+    # 250 us gives 317.4 us at code 31, which needs 1072 counts
     with pytest.raises(trim.TrimError, match="cannot reach"):
         trim.trim(250e-6)
     # 10 ms gives 7.1 ms at code 0 and 48 counts, which end inside the balance phase
@@ -107,7 +107,7 @@ def test_a_period_out_of_reach_fails():
 
 
 def test_a_refusal_carries_the_nearest_settings():
-    # 250 us at code 16 picks code 31 at 317.6 us, and 1071 counts clip to 1023
+    # 250 us at code 16 picks code 31 at 317.4 us, and 1072 counts clip to 1023
     with pytest.raises(trim.OutOfReach) as refusal:
         trim.trim(250e-6)
     assert (refusal.value.code, refusal.value.count) == (31, 1023)
