@@ -1106,12 +1106,28 @@ Model bench without a figure at fast_hot
    4 pF holds, charged by nanoamps, and ``delay``'s 0.5 pF make the state that such a short transient leaves far
    from the running one.
 
-   The bench now gives the start-up and brown-out nodes their running levels as nodesets (sample 6 then reached the
-   operating point by gmin stepping in 2.2 s rather than 12.8 s through the fallback) and sets ngspice's transient
-   operating point to 3 ms in 1 us steps with ``optran 1 1 1 1u 3m 0``, five times the slowest start of the
-   reference. Sample 1's first sweep then holds V_TH at 0.30605 V at every point, with kick 25 uV under VDD; the
-   operating point reached by Newton from the third point read 0.30576 V, so the two differ by 0.1 % of the
-   threshold, within the DC tolerance of reltol 1e-4 on these nanoamp nodes.
+   A first fix let ngspice's fallback transient run 3 ms in 1 us steps. In the clean-clone CI run on commit fe1c521
+   (stopped once the model rows had failed) it left typ sample 1 without a figure at 1.08 and 1.32 V, and typ
+   sample 9 at 1.32 V: the fallback starts from zero with the supply on at once, and at the offset sweep's first
+   point (the first stage tied to its mirror) it stopped on the all-NaN solution, on every rerun. A 1e14 Ohm shunt
+   on every node (``rshunt``) let gmin stepping reach that point but moved fast_hot sample 1's comparator delay from
+   13.27 to 9.12 us, so it was dropped.
+
+   The bench now runs each view first as before, with the start-up and brown-out nodes added to the nodesets at
+   their running levels (sample 6 then reached the operating point by gmin stepping in 2.2 s rather than 12.8 s).
+   Where that gives no figure, a settling run powers the same circuit up on a 100 us ramp with the ramp node held at
+   VSS, runs 1.2 ms, and every node voltage of its last point becomes a nodeset of a second run of the view, whose
+   fallback transient then starts from those levels and runs 3 ms in 1 us steps (``optran 1 1 1 1u 3m 0``). A view
+   prints ``test_settled`` or ``corner_settled`` as 1 where it needed the second run. A stop inside a DC or AC
+   operating point goes straight to the second run, since a smaller maximum step does not change it. The offset
+   sweep now starts from VSS rather than 10 mV under the threshold, so that each point near the trip starts from
+   the one before it: typ sample 1 then gave -3.215 mV, as its one run that had reached the offset before.
+
+   In scratch runs of the bench on the decks of the failing samples (``model/bench.py`` with the signoff run
+   folder's header and cells, 2026-12-24), every view gave a figure: typ sample 1 at 1.08 V (test view first time,
+   corner view on the settled run, interval 339.20 ms), typ sample 9 at 1.32 V (both views on the settled run,
+   341.93 ms), and fast_hot samples 1, 10, 11 and 12 at 1.08 V (test view on the settled run, 313.16, 308.45, 307.86
+   and 309.43 ms).
 
 Ramp start above VSS
    The ramp starts about 0.4 mV above VSS, because pg_ramp's slow node couples 4 fF into the ramp while it finishes

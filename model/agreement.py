@@ -30,8 +30,7 @@ def main():
         handle.write(bench.kit_cells(bench.KIT_CELLS))
 
     # block figures and one free-running period of the core, code 16 at the corner's temperature and 1.2 V
-    figures, setting = bench.run_view("agreement", temp, AGREEMENT_VDD, trim.MIDDLE, True, folder)
-    blocks, _ = bench.blocks(figures, folder, "agreement", trim.MIDDLE)
+    figures, setting, (blocks, _) = bench.measure_view("agreement", temp, AGREEMENT_VDD, trim.MIDDLE, True, folder)
     core_period = bench.number(figures, "clock_second") - bench.number(figures, "clock_first")
     model_period = period.period(blocks)
     bench.print_blocks("agreement", blocks)

@@ -18,6 +18,7 @@ TEST_TEMP = 37.0
 TEST_VDD = 1.2
 KIT_CELLS = ["sg13g2_buf_1", "sg13g2_inv_1"]
 STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+OPERATING_POINT_STOPPED = re.compile(r"doAnalyses: (DC|AC|OP):\s+Timestep too small", re.IGNORECASE)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # A stop on an all-NaN solution depends on where the time steps fall, so a rerun caps the transient's maximum
@@ -59,24 +60,41 @@ echo "capacitance_{name} = $&capacitance"
 # Start each operating point near the running reference, with the start-up and brown-out nodes at their running
 # levels: kick, ok, delay and READY at VDD, vdd_low and settled at VSS. From ngspice's default guess the operating
 # point can land in a partly started reference with the threshold near 0.1 V, and the clock is then high from the
-# start. The levels of the start-up and brown-out nodes let Newton reach the operating point on more samples; where
-# it still fails, the transient operating point set in the control section takes over (design notes, "Model bench
-# without a figure at fast_hot").
+# start. These levels let Newton reach the operating point on more samples.
 NODESET = """\
 .nodeset v(xcore.pbias)={pbias:.3f} v(xcore.xbias.nbias)=0.15 v(xcore.vth)=0.3 v(xcore.xbias.sense)=0.13
 + v(xcore.xbias.ptat)=0.08 v(xcore.xbias.kick)={vdd:.3f} v(xcore.xbias.ok)={vdd:.3f} v(xcore.xbias.delay)={vdd:.3f}
 + v(ready)={vdd:.3f} v(xcore.xbias.vdd_low)=0 v(xcore.xbias.settled)=0
 """
 
+# Settling run: the same circuit powered up by a 100 us VDD ramp, as in the startup bench, with the ramp held at VSS
+# through rforce so that the oscillator stays still, run 1.2 ms (READY rises by 0.53 ms at slow_cold) and written
+# over its last 10 us. Where Newton, gmin stepping and source stepping all fail from a few nodesets, ngspice falls
+# back to a 10 us transient of its own from zero, which left the start-up and brown-out nodes partly charged on some
+# samples, so a view that gives no figure is run again with every node set from this run (design notes, "Model
+# bench without a figure at fast_hot").
+SETTLE_CONTROL = """\
+.control
+option temp = {temp}
+{code_levels}
+set filetype = ascii
+tran 5u 1.2m 1.19m
+write {folder}/{view}_settled.raw
+.endc
+.end
+"""
+
+# With every node set, ngspice's fallback transient starts from the settled levels rather than from zero, and runs
+# 3 ms in 1 us steps rather than 10 us, so that an operating point that Newton, gmin stepping and source stepping
+# all miss relaxes to the running state. From zero, its hard start stopped on the all-NaN solution.
+OPTRAN = "optran 1 1 1 1u 3m 0"
+
 CONTROL = """\
 .control
 option temp = {temp}
 alter vdd dc = {vdd}
+{optran}
 
-* Where Newton, gmin stepping and source stepping all fail, ngspice finds the operating point by a transient of its
-* own, 10 us long unless set. That left the start-up and brown-out nodes partly charged on some samples at fast_hot,
-* so let it run 3 ms, five times the slowest start of the reference at any corner, in 1 us steps.
-optran 1 1 1 1u 3m 0
 
 * Run the DC sweeps at code 0, because with some codes the operating point at 0 C falls back to a transient
 * one that costs seconds. The forced ramp makes the code matter only through the switches' leakage.
@@ -91,14 +109,12 @@ let vth_moved = abs(vth_start - vth_settled)
 echo "threshold_moved = $&vth_moved"
 let top = vth_start - 3m
 let step = vth_start / 15
-let low = vth_start - 10m
 let high = vth_start + 10m
 let middle = vth_start / 2
 let near_low = vth_start * 0.05
 let near_high = vth_start - 15m
 set top = $&top
 set step = $&step
-set low = $&low
 set high = $&high
 set middle = $&middle
 set near_low = $&near_low
@@ -113,9 +129,11 @@ set current_top = $&current_top
 
 * Comparator offset: with the first stage's output tied to its mirror node through 1 Ohm, the current between
 * them is the input pair's imbalance, which crosses zero smoothly at the offset. A sweep through the free trip
-* point leaves unconverged points that cost seconds each.
+* point leaves unconverged points that cost seconds each. The sweep starts from VSS, far from the trip: a fresh
+* operating point near the trip failed on a typ sample in Newton, gmin stepping, source stepping and ngspice's
+* fallback transient alike, while each point of a sweep starts from the one before it.
 alter rbalance = 1
-dc vforce $low $high 2m
+dc vforce 0 $high 2m
 wrdata {folder}/{view}_offset.txt v(xcore.ramp) v(xcore.vth) i(vbalance)
 alter rbalance = 1e15
 
@@ -188,25 +206,98 @@ def code_levels(code, vdd):
     return "\n".join(f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(period.BITS))
 
 
-def deck(view, temp, vdd, code, tester, folder, max_step):
+def circuit(view, folder, supply):
     trim_sources = "\n".join(f"vtrim{bit} level{bit} 0 dc 0" for bit in range(period.BITS))
     trim_drivers = "\n".join(f"xdrive{bit} trim{bit} level{bit} vdd 0 sg13g2_buf_1" for bit in range(period.BITS))
     clock_pins = "\n".join(f"xclock_pin{pin} pin{pin} clk vdd 0 sg13g2_inv_1" for pin in range(1, 16))
-    head = [f"* PaceGuard model block figures, {view} view",
+    return [f"* PaceGuard model block figures, {view} view",
             f".include {os.environ['SIGNOFF_HEADER']}",
             f".include {os.environ['SIGNOFF_NETLIST']}",
             f".include {os.path.join(folder, 'stdcells.spice')}",
             f".include {os.path.join(HERE, '..', 'spice', 'pg_osc_core.spice')}",
             "",
-            "vdd vdd 0 dc 1.2",
-            CIRCUIT.format(trim_sources=trim_sources, trim_drivers=trim_drivers, clock_pins=clock_pins),
-            NODESET.format(pbias=vdd - 0.3, vdd=vdd)]
+            f"vdd vdd 0 {supply}",
+            CIRCUIT.format(trim_sources=trim_sources, trim_drivers=trim_drivers, clock_pins=clock_pins)]
+
+
+def settle_deck(view, temp, vdd, folder):
+    # The pacing sources only cost steps here, since the ramp is held.
+    lines = "\n".join(circuit(view, folder, f"pwl(0 0 100u {vdd})")).splitlines()
+    lines = [line for line in lines if not line.startswith(("bpace", "cpace"))]
+    return "\n".join(lines) + "\n" + SETTLE_CONTROL.format(
+        temp=temp, code_levels=code_levels(0, vdd), folder=folder, view=view)
+
+
+def last_point(path):
+    """Node voltages at the last point of an ascii raw file, without the devices' internal nodes and the nodes that
+    a source sets"""
+    if not os.path.exists(path):
+        raise ValueError(f"{path} was not written")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split()[-1])
+        names = lines.index("Variables:")
+        values = lines.index("Values:")
+        variables = [lines[names + 1 + index].split() for index in range(count)]
+        data = [line.split()[-1] for line in lines[values + 1:] if line.strip()]
+    except (StopIteration, ValueError, IndexError):
+        raise ValueError(f"{path} is not a raw file that parses") from None
+    if any(len(words) < 3 for words in variables) or not data or len(data) % count:
+        raise ValueError(f"{path} holds {len(data)} values, not whole points of {count} variables")
+    try:
+        numbers = [float(word) for word in data[-count:]]
+    except ValueError:
+        raise ValueError(f"{path} has a value that does not parse") from None
+    fixed = {"vdd", "force", "balance"} | {f"level{bit}" for bit in range(period.BITS)}
+    nodes = []
+    for words, value in zip(variables, numbers):
+        name = words[1]
+        bare = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        if words[2] == "voltage" and "#" not in bare and bare.lower() not in fixed:
+            nodes.append((bare, value))
+    if not nodes or not all(math.isfinite(value) for _, value in nodes):
+        raise ValueError(f"{path} holds no finite node voltages")
+    return nodes
+
+
+def settled_nodes(view, temp, vdd, folder):
+    """Node voltages of the running reference at the view's temperature and supply, or None where the settling run
+    stopped"""
+    path = os.path.join(folder, f"{view}_settle.sp")
+    with open(path, "w") as handle:
+        handle.write(settle_deck(view, temp, vdd, folder))
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(path[:-3] + ".log", "w") as handle:
+        handle.write(log)
+    if STOPPED.search(log) or result.returncode != 0:
+        print(f"model: the {view} view's settling run stopped; its operating points start from a few nodesets",
+              file=sys.stderr)
+        return None
+    try:
+        nodes = last_point(os.path.join(folder, f"{view}_settled.raw"))
+    except ValueError as error:
+        print(f"model: the {view} view's settling run gave no node voltages ({error}); its operating points start "
+              "from a few nodesets", file=sys.stderr)
+        return None
+    print(f"model: the {view} view's operating points start from {len(nodes)} settled node voltages", file=sys.stderr)
+    return nodes
+
+
+def deck(view, temp, vdd, code, tester, folder, max_step, settled=None):
+    head = circuit(view, folder, "dc 1.2")
+    if settled:
+        head.append("\n".join(f".nodeset v({name})={value:.9g}" for name, value in settled))
+    else:
+        head.append(NODESET.format(pbias=vdd - 0.3, vdd=vdd))
     control = CONTROL.format(
         temp=temp, vdd=vdd, code_levels_statics=code_levels(0, vdd), folder=folder, view=view,
         code_levels_full=code_levels(period.CODES - 1, vdd), code_levels=code_levels(code, vdd), tstop="3m",
         **{f"capacitance_{name}": CAPACITANCE.format(name=name).rstrip() for name in ("code0", "full", "low", "high", "top")},
         max_step="" if max_step is None else f" 0 {max_step:.3g}",
-        settle=f"{SETTLE * 1e6:g}u", tester_period=TESTER_PERIOD if tester else "")
+        settle=f"{SETTLE * 1e6:g}u", tester_period=TESTER_PERIOD if tester else "",
+        optran=OPTRAN if settled else "")
     return "\n".join(head) + "\n" + control
 
 
@@ -310,8 +401,9 @@ def blocks(figures, folder, view, code):
     return figures_out, trimcap
 
 
-def run_view(view, temp, vdd, code, tester, folder):
-    """Run one view's deck, with reruns after a stop, and return its printed figures and files"""
+def run_view(view, temp, vdd, code, tester, folder, settled=None):
+    """Run one view's deck, with reruns after a stop, and return its printed figures, the setting of the run that
+    gave them and the number of reruns"""
     for number, max_step in enumerate(ATTEMPTS):
         setting = "as written" if max_step is None else f"maximum step {max_step * 1e6:g} us"
         path = os.path.join(folder, f"{view}_attempt{number + 1}.sp")
@@ -319,7 +411,7 @@ def run_view(view, temp, vdd, code, tester, folder):
             if os.path.exists(os.path.join(folder, f"{view}_{name}.txt")):
                 os.remove(os.path.join(folder, f"{view}_{name}.txt"))
         with open(path, "w") as handle:
-            handle.write(deck(view, temp, vdd, code, tester, folder, max_step))
+            handle.write(deck(view, temp, vdd, code, tester, folder, max_step, settled))
         print(f"model: {view} view, {temp:g} C, {vdd:g} V, code {code}, attempt {number + 1} ({setting})",
               file=sys.stderr, flush=True)
         started = time.process_time()
@@ -327,6 +419,10 @@ def run_view(view, temp, vdd, code, tester, folder):
         log = result.stdout + result.stderr
         with open(path[:-3] + ".log", "w") as handle:
             handle.write(log)
+        if OPERATING_POINT_STOPPED.search(log):
+            # A smaller maximum step changes nothing in a DC or AC analysis's operating point.
+            raise SystemExit(f"model: an operating point of the {view} view's attempt {number + 1} stopped in "
+                             "ngspice's fallback transient")
         if STOPPED.search(log):
             print(f"model: {view} attempt {number + 1} stopped on a NaN in the device models", file=sys.stderr)
             continue
@@ -341,9 +437,29 @@ def run_view(view, temp, vdd, code, tester, folder):
             match = FIGURE.match(line.strip())
             if match:
                 figures[match.group(1)] = match.group(2)
-        print(f"{view}_reruns = {number}")
-        return figures, setting
+        return figures, setting, number
     raise SystemExit(f"model: all {len(ATTEMPTS)} attempts of the {view} view stopped on a NaN")
+
+
+def measure_view(view, temp, vdd, code, tester, folder):
+    """One view's figures and block figures, first from the deck's few nodesets and, where that run gives no figure,
+    again with every node set from a settling run; prints the reruns and whether the settled nodes were needed"""
+    try:
+        figures, setting, reruns = run_view(view, temp, vdd, code, tester, folder)
+        found = blocks(figures, folder, view, code)
+        settled = 0
+    except SystemExit as failure:
+        print(f"model: the {view} view gave no figure from the deck's nodesets ({failure}); running it again with "
+              "every node set from a settling run", file=sys.stderr)
+        nodes = settled_nodes(view, temp, vdd, folder)
+        if nodes is None:
+            raise SystemExit(f"model: the {view} view gave no figure, and its settling run gave no node voltages")
+        figures, setting, reruns = run_view(view, temp, vdd, code, tester, folder, nodes)
+        found = blocks(figures, folder, view, code)
+        settled = 1
+    print(f"{view}_reruns = {reruns}")
+    print(f"{view}_settled = {settled}")
+    return figures, setting, found
 
 
 def print_blocks(view, figures):
@@ -363,8 +479,7 @@ def main():
         handle.write(kit_cells(KIT_CELLS))
 
     # the die as the tester sees it, code 16 at 37 C and 1.2 V
-    figures, _ = run_view("test", TEST_TEMP, TEST_VDD, trim.MIDDLE, True, folder)
-    test_blocks, _ = blocks(figures, folder, "test", trim.MIDDLE)
+    figures, _, (test_blocks, _) = measure_view("test", TEST_TEMP, TEST_VDD, trim.MIDDLE, True, folder)
     test_period = number(figures, "clock_second") - number(figures, "clock_first")
     print_blocks("test", test_blocks)
     print(f"test_period_us = {test_period * 1e6:.6g}")
@@ -382,8 +497,7 @@ def main():
     print(f"target_ms = {trim.TARGET_INTERVAL * 1e3:.5g}")
 
     # the same die at the corner's temperature and supply
-    figures, _ = run_view("corner", corner_temp, corner_vdd, code, False, folder)
-    corner_blocks, trimcap = blocks(figures, folder, "corner", code)
+    figures, _, (corner_blocks, trimcap) = measure_view("corner", corner_temp, corner_vdd, code, False, folder)
     print_blocks("corner", corner_blocks)
     print(f"corner_code0_pf = {trimcap.code0 * 1e12:.6g}")
     print(f"corner_unit_ff = {trimcap.unit * 1e15:.5g}")

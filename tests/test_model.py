@@ -192,3 +192,33 @@ def test_a_missing_or_unparsed_figure_fails():
         bench.number({"release": "nan"}, "release")
     assert bench.number({"release": "5.4709E-05"}, "release") == pytest.approx(5.4709e-5)
     assert math.isfinite(bench.number({"release": "1e-3"}, "release"))
+
+
+# settled node voltages for the nodesets
+
+def test_settled_nodes_are_the_last_point_of_the_free_nodes():
+    # model_settled.raw: two points; vdd is a source's node, #i1 is a device's own node and i(vdd) a current, so
+    # pbias, trim0 and kick remain, at their values of the second point
+    nodes = bench.last_point(os.path.join(CASES, "model_settled.raw"))
+    assert nodes == [("xcore.pbias", 0.9337), ("trim0", 0.0), ("xcore.xbias.kick", 1.19999)]
+
+
+def test_a_cut_settling_run_gives_no_nodes(tmp_path):
+    with open(os.path.join(CASES, "model_settled.raw")) as handle:
+        text = handle.read()
+    cut = tmp_path / "cut.raw"
+    cut.write_text(text[:text.rindex("\t")])
+    with pytest.raises(ValueError, match="whole points"):
+        bench.last_point(str(cut))
+    with pytest.raises(ValueError, match="not written"):
+        bench.last_point(str(tmp_path / "absent.raw"))
+
+
+@pytest.mark.parametrize("line, operating_point", [
+    ('doAnalyses: AC:  Timestep too small; frequency = 10: trouble with node "x"', True),
+    ('doAnalyses: DC:  Timestep too small;  vforce = 0.28889: trouble with node "x"', True),
+    ('doAnalyses: TRAN:  Timestep too small; time = 0.0067246, timestep = 2.5e-18: trouble with node "x"', False),
+])
+def test_a_stop_in_an_operating_point_is_told_from_one_in_the_transient(line, operating_point):
+    assert bool(bench.OPERATING_POINT_STOPPED.search(line)) == operating_point
+    assert bench.STOPPED.search(line)
