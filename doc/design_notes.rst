@@ -1129,6 +1129,13 @@ Model bench without a figure at fast_hot
    341.93 ms), and fast_hot samples 1, 10, 11 and 12 at 1.08 V (test view on the settled run, 313.16, 308.45, 307.86
    and 309.43 ms).
 
+   The clean-clone CI run on commit 80e7444 then gave every model row a figure, with the second run on about two
+   thirds of the views, but the ``jitter`` bench, which shares the model bench's circuit, gave no figure at typ and
+   slow_cold: its trip sweep started 10 mV under the threshold, and its operating points at and near the trip are
+   fresh ones. Its trip sweep now starts from VSS, and its operating points start from the settling run's node
+   voltages with the same 3 ms fallback. ``signoff sim signoff/paceguard.toml jitter --corner C`` (2026-12-24) then
+   gave 0.03134, 0.03583 and 0.02778 % at typ, slow_cold and fast_hot, against 0.02873 % at fast_hot in that CI run.
+
 Ramp start above VSS
    The ramp starts about 0.4 mV above VSS, because pg_ramp's slow node couples 4 fF into the ramp while it finishes
    charging after the reset lets go. Reading the start 1 us after the release left the model 0.21 % high, and

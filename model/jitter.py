@@ -52,18 +52,18 @@ CONTROL = """\
 option temp = {temp}
 alter vdd dc = {vdd}
 {code_levels}
+{optran}
 
 * read the threshold past a partly started first point
 dc vforce 0 4m 2m
 let vth_start = v(xcore.vth)[2]
-let low = vth_start - 10m
 let high = vth_start + 10m
-set low = $&low
 set high = $&high
 
-* find the trip point with the first stage tied to its mirror
+* Find the trip point with the first stage tied to its mirror, sweeping from VSS so that each point near the trip
+* starts from the one before it (design notes, "Model bench without a figure at fast_hot").
 alter rbalance = 1
-dc vforce $low $high 2m
+dc vforce 0 $high 2m
 meas dc trip when i(vbalance)=0
 echo "trip = $&trip"
 
@@ -151,9 +151,12 @@ def netlist(folder, extra=()):
     return "\n".join(lines + list(extra)) + "\n"
 
 
-def operating_deck(temp, vdd, folder):
-    return netlist(folder) + CONTROL.format(temp=temp, vdd=vdd, code_levels=bench.code_levels(CODE, vdd),
-                                            folder=folder)
+def operating_deck(temp, vdd, folder, settled):
+    """The operating points at and near the trip, each started from the settled node voltages of the model bench's
+    settling run, since fresh operating points near the trip failed from ngspice's default guess"""
+    lines = [f".nodeset v({name})={value:.9g}" for name, value in settled]
+    return netlist(folder, lines) + CONTROL.format(temp=temp, vdd=vdd, code_levels=bench.code_levels(CODE, vdd),
+                                                   folder=folder, optran=bench.OPTRAN)
 
 
 def noise_deck(temp, vdd, folder, nodesets, spectrum, balance, force, weights):
@@ -334,7 +337,10 @@ def main():
         handle.write(kit_cells(bench.KIT_CELLS))
 
     # trip point, slope and operating points on KLU
-    figures = run_deck("jitter_operating", operating_deck(temp, vdd, folder), folder, "KLU")
+    settled = bench.settled_nodes("jitter", temp, vdd, folder)
+    if settled is None:
+        raise SystemExit("jitter: the settling run gave no node voltages")
+    figures = run_deck("jitter_operating", operating_deck(temp, vdd, folder, settled), folder, "KLU")
     trip = bench.number(figures, "trip")
     transconductance = bench.number(figures, "transconductance")
     current = bench.number(figures, "ramp_current")

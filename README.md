@@ -24,53 +24,58 @@ capacitor, so one TEST measurement per die sets the trim code and the terminal c
 
 The [datasheet](doc/datasheet.rst) gives the characteristics, the production trim and the interval budget. The
 tables below are spec/table.md of `signoff run signoff/paceguard.toml` and `signoff run signoff/pg_osc_core.toml` in
-the clean-clone CI run of 2026-12-23 on commit d7a5ccf, at the three corners (typ, slow_cold, fast_hot), with an
-empty HOME. The whole of `.ci/run` took 22 minutes. `pg_osc_core` ended `SIGNOFF PASS` with its planted layout fault
-caught. `paceguard` ended `SIGNOFF OPEN`. Every row was met except the stretch row, which is printed as missed at
-slow_cold. Three of its four planted faults were caught (the reversed trim bus, the start-up drain slip and the kept
-request). The fourth, the start-up capacitor on VDD, moves no row and is listed as a miss in `signoff/pending`. The
-oscillator core's four leaf cells are simulated from their extracted layouts, and the level shifter, the switches
-and the kit's cells from their schematics (signoff labels every such row "on the schematic"). The whole-circuit
-benches run the logic as its synthesised gate netlist in Icarus, and the idle current adds the leakage of its
-transistor netlist held in reset. The interval rows are the model's, fed by block figures of the extracted core.
-`signoff/pending` names each open item with its best figure and the run behind it.
+the clean-clone CI run of 2026-12-24 on commit 80e7444, at the three corners (typ, slow_cold, fast_hot), with an
+empty HOME. The whole of `.ci/run` took 74 minutes on this machine (it aims at 30; the model bench's 120 runs, the
+stalled and brown-out-level benches' 20 samples a corner and the five planted faults take most of it).
+`pg_osc_core` ended `SIGNOFF PASS` with its planted layout fault caught. `paceguard` ended `SIGNOFF FAIL` on two
+items, both taken up after the run:
 
-Three rows have been added since that run and are open in `signoff/pending`: the period under core supply ripple
-(supply_ripple, the `ripple` bench), and the pass switch's on-time and the hand-over overlap of the level shifter
-with the core supply stalled during a pulse (stalled_on and handover_overlap, the `stalled` bench, 20 samples at
-every corner). The drawn core now has substrate tap rings and quiet comparator tracks, and its supply figure in the
-second table reads 0.971 % at slow_cold in the clean-clone CI run on commit ce88048. The planted level-shifter
-slip (levelshift_stall) was caught in that run.
+- The jitter bench gave no figure at typ and slow_cold, because its operating points near the comparator's trip
+  started from ngspice's default guess. Its operating points now start from a settled run, and `signoff sim
+  signoff/paceguard.toml jitter --corner C` gave 0.03134, 0.03583 and 0.02778 % at typ, slow_cold and fast_hot
+  (2026-12-24); the table's jitter row carries those figures.
+- The planted level-shifter slip (levelshift_stall) drove 59 of 60 stalled runs to 2000.3 us against the 10 us
+  row, but one run at slow_cold found no valid pulse and printed no figure, so the sign-off command did not count
+  the slip as caught. It is listed as a miss in `signoff/pending`.
+
+Every other row was met except the stretch row, printed as missed at slow_cold, and the supply-ripple row, missed at
+slow_cold alone (2.1508 %) and open in `signoff/pending` after three recorded attempts. The other four planted
+faults were caught. The oscillator core's four leaf cells are simulated from their extracted layouts, and the level
+shifter, the switches and the kit's cells from their schematics (signoff labels every such row "on the schematic").
+The whole-circuit benches run the logic as its synthesised gate netlist in Icarus, and the idle current adds the
+leakage of its transistor netlist held in reset. The interval rows are the model's, fed by block figures of the
+extracted core. `signoff/pending` names each open item with its best figure and the run behind it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Refractory interval after trim, both ends of the core supply, with mismatch (model) | at least 300, at most 390 | 310.56 | ms | fast_hot vdd=1.08 sample 10 | 310.56 | 374.07 | met |
-| Refractory interval after trim, stretch target (model) | at least 310, at most 360 | 374.07 | ms | slow_cold vdd=1.32 sample 10 | 310.56 | 374.07 | missed (stretch) |
+| Refractory interval after trim, both ends of the core supply, with mismatch (model) | at least 300, at most 390 | 302.54 | ms | fast_hot vdd=1.32 sample 3 | 302.54 | 374.03 | met |
+| Refractory interval after trim, stretch target (model) | at least 310, at most 360 | 374.03 | ms | slow_cold vdd=1.32 sample 6 | 302.54 | 374.03 | missed (stretch) |
 | Pulses after a request inside the interval, terminal count 8, whole circuit on transistors | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Pulses after a request past the interval, terminal count 8, whole circuit on transistors | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
 | Pulses after a request inside the interval, terminal count 8, every corner | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Pulses after a request past the interval, terminal count 8, every corner | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
-| Oscillator period change from 1.08 V to 1.32 V core supply, as a share of the period at 1.2 V (extracted core) | at most 2 | 0.932 | % | slow_cold | 0.66302 | 0.932 | met |
-| Reference current at 90% of its final value, from the start of a 100 us core supply ramp | at most 1000 | 493.31 | us | slow_cold | 161.03 | 493.31 | met on the schematic |
-| Largest magnitude of the self-biased reference's loop gain over frequency, at its operating point | at most 0.8 | 0.31475 |  | typ | 0.30112 | 0.31475 | met on the schematic |
+| Oscillator period change from 1.08 V to 1.32 V core supply, as a share of the period at 1.2 V (extracted core) | at most 2 | 0.97026 | % | slow_cold | 0.68146 | 0.97026 | met |
+| Reference current at 90% of its final value, from the start of a 100 us core supply ramp | at most 1000 | 529.77 | us | slow_cold | 162.24 | 529.77 | met on the schematic |
+| Largest magnitude of the self-biased reference's loop gain over frequency, at its operating point | at most 0.8 | 0.31465 |  | typ | 0.30099 | 0.31465 | met on the schematic |
 | Leading-edge electrode amplitude as a share of the stimulus supply, into the bench load | at least 95 | 97.86 | % | slow_cold | 97.86 | 98.617 | met on the schematic |
-| Core supply current with no request, averaged over whole oscillator periods of a transient | at most 100 | 65.256 | nA | typ | 65.256 | 65.256 | met on the schematic |
-| Largest difference between the model's oscillator period and the extracted core's, as a share of the core's | at most 2 | 0.0787 | % | fast_hot | 0.003244 | 0.0787 | met |
+| Core supply current with no request, averaged over whole oscillator periods of a transient | at most 100 | 67.899 | nA | typ | 67.899 | 67.899 | met on the schematic |
+| Largest difference between the model's oscillator period and the extracted core's, as a share of the core's | at most 2 | 0.4713 | % | slow_cold | 0.07651 | 0.4713 | met |
 | Failed checks of the self-checking logic bench against its reference model | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met |
 | Output bits still unknown after reset in Icarus | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met |
 | Worst setup slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 999.65 | ns | typ | 999.65 | 999.65 | met |
 | Worst hold slack of the routed logic at the slow and fast corners with a 5% derate | at least 0 | 0.1182 | ns | typ | 0.1182 | 0.1182 | met |
 | Violations left in the routed logic by the flow's router and DRC | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met |
 | Dies that the production trim refuses, over process, supply and mismatch (model) | at most 0 | 0 |  | typ vdd=1.08 sample 1 | 0 | 0 | met |
-| Period on the BALANCE pin with TEST high against the oscillator's own, whole circuit | at most 0.1 | 3.3267e-05 | % | slow_cold | 0 | 3.3267e-05 | met on the schematic |
+| Period on the BALANCE pin with TEST high against the oscillator's own, whole circuit | at most 0.1 | 4.9068e-05 | % | typ | 6.6613e-14 | 4.9068e-05 | met on the schematic |
 | Edges of the balance switch's enable over four clock periods of the balance phase with TEST high, whole circuit | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Edges of the pass switch over the same periods with TEST high and no request, whole circuit | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
-| Oscillator period at 0 C over the period at 37 C, code 16, 1.2 V, at the corner's process | at most 1.1 | 1.0944 |  | slow_cold | 1.0925 | 1.0944 | met |
-| Oscillator period at 70 C over the period at 37 C, code 16, 1.2 V, at the corner's process | at least 0.91 | 0.92318 |  | fast_hot | 0.92318 | 0.92536 | met |
-| Interval jitter over 670 periods as a share of the interval, an estimate from .noise at the comparator's trip point (model) | at most 0.1 | 0.03655 | % | slow_cold | 0.02815 | 0.03655 | met |
-| Period at code 0 against code 16 | at most -25 | -28.369 | % | fast_hot | -29.314 | -28.369 | met |
-| Period at code 31 against code 16 | at least 25 | 26.468 | % | fast_hot | 26.468 | 27.26 | met |
-| Largest step between neighbouring codes, as a share of the code-16 period | at most 2 | 1.9172 | % | slow_cold | 1.8289 | 1.9172 | met |
+| Oscillator period at 0 C over the period at 37 C, code 16, 1.2 V, at the corner's process | at most 1.1 | 1.0946 |  | slow_cold | 1.0925 | 1.0946 | met |
+| Oscillator period at 70 C over the period at 37 C, code 16, 1.2 V, at the corner's process | at least 0.91 | 0.92293 |  | fast_hot | 0.92293 | 0.92501 | met |
+| Largest change of one oscillator period, code 16, with the core supply as 10 kHz and 1 kHz squares, a 30 kHz sine and single steps across 1.08 to 1.32 V, against the period at a steady 1.2 V | at most 2 | 2.1508 | % | slow_cold | 1.4857 | 2.1508 | missed |
+| Interval jitter over 670 periods as a share of the interval, an estimate from .noise at the comparator's trip point (model) | at most 0.1 | 0.03583 | % | slow_cold | 0.02778 | 0.03583 | met (signoff sim after the CI run, see above) |
+| Period at code 0 against code 16 | at most -25 | -28.293 | % | fast_hot | -29.303 | -28.293 | met |
+| Period at code 31 against code 16 | at least 25 | 26.384 | % | fast_hot | 26.384 | 27.226 | met |
+| Largest step between neighbouring codes, as a share of the code-16 period | at most 2 | 1.9182 | % | slow_cold | 1.8399 | 1.9182 | met |
 | 1 when the period rises with every code step | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met |
 | Pulses before the first request, from power-up | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Pulses after the first request, made once the interval has passed | at least 1, at most 1 | 1 |  | typ | 1 | 1 | met on the schematic |
@@ -80,19 +85,22 @@ slip (levelshift_stall) was caught in that run.
 | Logic resets seen after the core supply dips | at least 1 | 1 |  | typ | 1 | 1 | met on the schematic |
 | Electrode pulses with the stimulus supply up and the core supply at 0, or lost during a pulse | at least 0, at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Electrode leakage from the stimulus supply outside a pulse, both switches off | at most 10 | 8.4124 | nA | fast_hot | 0.00072227 | 8.4124 | met on the schematic |
-| Brown-out level: the higher of the core supply at which READY falls on a slow ramp down and the one at which the brown-out flag clears on the way up, with mismatch | at most 1.03 | 1.0198 | V | slow_cold sample 14 | 0.63505 | 1.0198 | met on the schematic |
-| Brown-out level above the lowest supply dip through which two flip-flops keep a 1 and a 0, with mismatch | at least 0.05 | 0.46005 | V | fast_hot sample 11 | 0.46005 | 0.91985 | met on the schematic |
-| Comparator input offset at a 0.3 V common mode, standard deviation over mismatch samples | at most 3 | 2.2866 | mV | typ, sigma of 20 samples | 2.2866 | 2.2866 | met |
-| Oscillator period at code 16, standard deviation over mean of mismatch samples | at most 0.05 | 0.014389 |  | typ, sigma/mean of 20 samples | 0.014389 | 0.014389 | met |
-| Period step from code 15 to 16, the largest bit change, as a share of the code-16 period, with mismatch | at most 2 | 1.8961 | % | typ sample 10 | 1.8173 | 1.8961 | met |
-| Period at code 0 against code 16, with mismatch | at most -25 | -28.893 | % | typ sample 4 | -29.074 | -28.893 | met |
-| Period at code 31 against code 16, with mismatch | at least 25 | 26.989 | % | typ sample 3 | 26.989 | 27.178 | met |
+| Longest time after PULSE falls with more than 1 uA through the pass switch, core supply stalled at 0.50 to 1.00 V, with mismatch | at most 10 | 0.2494 | us | slow_cold sample 19 | 0.0178 | 0.2494 | met on the schematic |
+| Detector's highest holding plateau less the driver's lowest turn-off plateau, with mismatch | at least 50 | 192.48 | mV | slow_cold sample 19 | 192.48 | 397.03 | met on the schematic |
+| Brown-out level: the higher of the core supply at which READY falls on a slow ramp down and the one at which the brown-out flag clears on the way up, with mismatch | at most 1.03 | 1.0271 | V | slow_cold sample 1 | 0.9285 | 1.0271 | met on the schematic |
+| Core supply at which READY falls on a slow ramp down, with mismatch | at least 0.88 | 0.89683 | V | typ sample 19 | 0.89683 | 0.94879 | met on the schematic |
+| Brown-out level above the lowest supply dip through which two flip-flops keep a 1 and a 0, with mismatch | at least 0.05 | 0.73513 | V | fast_hot sample 18 | 0.73513 | 0.92709 | met on the schematic |
+| Comparator input offset at a 0.3 V common mode, standard deviation over mismatch samples | at most 3 | 2.2444 | mV | typ, sigma of 20 samples | 2.2444 | 2.2444 | met |
+| Oscillator period at code 16, standard deviation over mean of mismatch samples | at most 0.05 | 0.017066 |  | typ, sigma/mean of 20 samples | 0.017066 | 0.017066 | met |
+| Period step from code 15 to 16, the largest bit change, as a share of the code-16 period, with mismatch | at most 2 | 1.8759 | % | typ sample 13 | 1.7685 | 1.8759 | met |
+| Period at code 0 against code 16, with mismatch | at most -25 | -28.789 | % | typ sample 4 | -28.915 | -28.789 | met |
+| Period at code 31 against code 16, with mismatch | at least 25 | 26.916 | % | typ sample 14 | 26.916 | 27.061 | met |
 
 The drawn core alone:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Oscillator period change from 1.08 V to 1.32 V core supply, as a share of the period at 1.2 V, extracted core alone | at most 2 | 0.932 | % | slow_cold | 0.66301 | 0.932 | met |
+| Oscillator period change from 1.08 V to 1.32 V core supply, as a share of the period at 1.2 V, extracted core alone | at most 2 | 0.97026 | % | slow_cold | 0.68146 | 0.97026 | met |
 
 ## Drawn core
 
