@@ -5,7 +5,7 @@ PaceGuard is a stimulus-safety macro for an implantable cardiac pacemaker chip i
 asks for a pacing pulse on STIM, and PaceGuard passes it to the electrode only when the refractory interval has
 passed since the start of the last pulse. A request inside the interval is dropped, never queued. The interval is
 counted in periods of a trimmed nanoamp relaxation oscillator, so you set it once per die with a 5-bit trim code
-and a 10-bit terminal count from one period measurement on the tester. The macro draws about 65 nA from the 1.2 V
+and a 10-bit terminal count from one period measurement on the tester. The macro draws about 68 nA from the 1.2 V
 core supply when idle.
 
 A pulse connects the stimulus supply VSTIM to ELECTRODE through an sg13_hv PMOS pass switch for exactly one
@@ -89,8 +89,10 @@ crossings record.
 Electrical characteristics
 --------------------------
 
-The figures come from the clean-clone CI run of 2026-12-23 on commit d7a5ccf at the three sign-off corners, with 20
-fixed-seed mismatch samples where a row names them. Min and max are over the corners (and samples), typ is the typ
+The figures come from the clean-clone CI run of 2026-12-24 on commit 80e7444 at the three sign-off corners, with 20
+fixed-seed mismatch samples where a row names them, except the jitter estimate, which comes from ``signoff sim`` of
+the jitter bench after that run, and the pulse width and the electrode discharge, from the CI run of 2026-12-23 on
+commit d7a5ccf. Min and max are over the corners (and samples), typ is the typ
 corner. "Extracted" means the oscillator core's leaf cells from their drawn layouts, "schematic" the output stage
 and the kit's cells, and "model" the period model fed by block figures of the extracted core.
 
@@ -105,81 +107,81 @@ and the kit's cells, and "model" the period model fed by block figures of the ex
      - Unit
      - Source and conditions
    * - Refractory interval after trim
-     - 310.6
-     - 338.7 to 342.2
-     - 374.1
+     - 302.5
+     - 338.7 to 342.5
+     - 374.0
      - ms
      - model, 1.08 and 1.32 V, 20 samples a corner; limit 300 to 390
    * - Shortest pulse spacing, (TC + 4) periods
-     - 312.3
-     - 340.7 to 344.3
+     - 304.1
+     - 340.7 to 344.5
      - 376.3
      - ms
      - model, as above
    * - Oscillator period at code 16, 1.2 V, 37 C
-     - 349.5
-     - 508.9
-     - 690.2
+     - 324.1
+     - 509.6
+     - 752.3
      - us
      - extracted, each corner's process, before trim
    * - Period change from 1.08 to 1.32 V
-     - 0.66
+     - 0.68
      - 0.78
-     - 0.93
+     - 0.97
      - %
      - extracted; limit 2
    * - Period at 0 C over 37 C
      - 1.0925
      - 1.0942
-     - 1.0944
+     - 1.0946
      -
      - extracted, 1.2 V; limit 1.10
    * - Period at 70 C over 37 C
-     - 0.9232
-     - 0.9249
-     - 0.9254
+     - 0.9229
+     - 0.9246
+     - 0.9250
      -
      - extracted, 1.2 V; limit 0.91
    * - Trim range, code 0 and code 31 against code 16
-     - -29.31, +26.47
-     - -28.97, +27.04
-     - -28.37, +27.26
+     - -29.30, +26.38
+     - -28.90, +26.97
+     - -28.29, +27.23
      - %
      - extracted; monotonic at every corner
    * - Largest trim step, as a share of the code-16 period
-     - 1.83
+     - 1.84
      - 1.87
      - 1.92
      - %
-     - extracted; 1.82 to 1.90 over 20 samples at typ
+     - extracted; 1.77 to 1.88 over 20 samples at typ
    * - Period spread with mismatch, sigma over mean
      -
-     - 0.0144
+     - 0.0171
      -
      -
      - extracted, 20 samples at typ
    * - Comparator offset, sigma
      -
-     - 2.29
+     - 2.24
      -
      - mV
      - extracted, 20 samples at typ; limit 3
    * - Model period against the extracted core
-     - 0.003
-     - 0.003
-     - 0.079
+     - 0.077
+     - 0.077
+     - 0.471
      - %
      - model and extracted, code 16, 1.2 V; limit 2
    * - Interval jitter over 670 periods (estimate)
      - 0.028
-     - 0.032
-     - 0.037
+     - 0.031
+     - 0.036
      - %
-     - model, from .noise; period jitter 1.07 to 4.33 us rms
+     - model, from .noise; period jitter 1.02 to 4.14 us rms (signoff sim after the CI run, 2026-12-24)
    * - Reference settling after a 100 us supply ramp
-     - 161
-     - 268
-     - 493
+     - 162
+     - 269
+     - 530
      - us
      - extracted; limit 1000
    * - Reference loop gain, largest magnitude
@@ -189,17 +191,41 @@ and the kit's cells, and "model" the period model fed by block figures of the ex
      -
      - extracted; limit 0.8
    * - Brown-out level
-     - 0.635
-     - 0.808 to 0.829
-     - 1.020
+     - 0.928
+     - 0.948 to 0.984
+     - 1.027
      - V
-     - extracted, 20 samples a corner; limit 1.03
+     - extracted, 20 samples a corner, the higher of the levels down and up; limit 1.03
+   * - READY falls on a slow supply ramp down (brown-out floor)
+     - 0.897
+     - 0.897 to 0.938
+     - 0.949
+     - V
+     - extracted, 20 samples a corner; limit at least 0.88
+   * - Period change with the supply moving across 1.08 to 1.32 V (squares, sine, single steps)
+     - 1.49
+     - 1.49
+     - 2.15
+     - %
+     - extracted core, code 16; limit 2, missed at slow_cold (open)
+   * - Pass switch on after PULSE falls, core supply stalled at 0.50 to 1.00 V
+     - 0.018
+     - 0.020 to 0.104
+     - 0.249
+     - us
+     - schematic output stage, 20 samples a corner; limit 10
+   * - Hand-over overlap of the level shifter's driver and detector
+     - 192
+     - 291 to 330
+     - 397
+     - mV
+     - schematic output stage, 20 samples a corner, bisection to 1 mV; limit at least 50
    * - Idle core current
      -
-     - 65.3
+     - 67.9
      -
      - nA
-     - extracted core 44.2 nA and the logic's transistor leakage in reset 21.0 nA, typ only; limit 100
+     - extracted core 46.9 nA and the logic's transistor leakage in reset 21.0 nA, typ only; limit 100
    * - Leading-edge electrode amplitude
      - 97.86
      - 98.32
@@ -352,9 +378,12 @@ These items are open and stand in ``signoff/pending`` with their best figures:
 - The routed logic block carries one marker for each of the 15 global density rules of the kit's deck. They are
   met on the finished chip after fill, which is not drawn yet.
 - With the core supply moving across its range (squares, a sine and single steps from 1.08 to 1.32 V), one period
-  changes by up to 2.21 % at slow_cold against the 2 % row, and by 1.48 % at typ and 1.99 % at fast_hot, with pbias
-  and V_TH shielded and held by 4 pF each (``signoff sim ... ripple`` on the extracted core, 2026-12-24). What is
-  left is a supply step during the comparator's decision.
+  changes by up to 2.15 % at slow_cold against the 2 % row, and by 1.49 % at typ and 1.90 % at fast_hot, with pbias
+  and V_TH shielded and held by 4 pF each (clean-clone CI run on commit 80e7444). What is left is a supply step
+  during the comparator's decision.
+- The planted slip in the level shifter's detector drives the stalled-supply figure to 2000 us in 59 of 60 runs,
+  but one run at slow_cold finds no valid pulse and prints no figure, so the sign-off command does not count the
+  slip as caught. It stands as a listed miss.
 - READY's rising edge couples about 0.9 fF into the reference's ramp-current output, so the start-up figure ends at
   that edge rather than at the reference's settling.
 - With the resized level shifter, the brown-out bench at fast_hot tripped the detector in one 7 ns step as a dip

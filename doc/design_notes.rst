@@ -397,6 +397,12 @@ Pass switch left on with the core supply stalled
    gave a stalled_on of 2000.3 us on every sample and an overlap of -650 to -641 mV (2026-12-24), so stalled_on
    catches it.
 
+   In the clean-clone CI run on commit 80e7444, on the core with its brown-out floor, the slip gave 2000.3 us on 59
+   of the 60 runs, but at slow_cold sample 10 the search found no pulse of at least 1 mA through the pass switch
+   before PULSE fell at the 0.9 V plateau, so the bench printed no figure there and the sign-off command did not
+   count the row as failed. Why the slipped detector leaves no pulse at that plateau was not traced; the fault
+   stands as a listed miss in ``signoff/pending``.
+
 Output bench stopped at fast_hot after the resize
    With the new latch and detector sizes the output bench at fast_hot stops on a NaN at 111.101 ms, where VDD is
    lost during the last pulse, while the earlier sizes ran through there (98.62 %, 8.41 nA, ``signoff sim

@@ -283,8 +283,9 @@ against these findings. Findings marked as not built yet are held in ``signoff/p
      - Partly fixed. pbias is drawn between VDD shields over a Metal1 plate, its neighbours between VSS shields,
        and pbias and V_TH are held by 4 pF each. The ripple bench gave 1.48 % at typ, 1.99 % at fast_hot and
        2.21 % at slow_cold, with the trim step at slow_cold unchanged at 1.92 % (``signoff sim`` on commit
-       38f44cd, 2026-12-24). After three recorded attempts the row stays open at slow_cold, where a supply step
-       inside the comparator's decision is left.
+       38f44cd, 2026-12-24); with the brown-out floor as well, 1.4857, 1.9032 and 2.1508 % (clean-clone CI run on
+       commit 80e7444). After three recorded attempts the row stays open at slow_cold, where a supply step inside
+       the comparator's decision is left.
      - ``ripple`` bench at every corner (supply_ripple); ``signoff/pending``
    * - D2
      - With VDD stalled near 0.7 V during a pulse, the pass switch stayed on and drew 2.7 mA from VSTIM, because
@@ -296,7 +297,7 @@ against these findings. Findings marked as not built yet are held in ``signoff/p
        (``signoff sim`` on the schematic, 2026-12-24). Longer latch loads or detector pull-ups slowed the whole
        circuit many times over, so the cell keeps those at their earlier sizes.
      - ``stalled`` bench at every corner with 20 samples (stalled_on, handover_overlap); planted fault
-       levelshift_stall
+       levelshift_stall, a listed miss in ``signoff/pending`` since one faulted run gives no figure
    * - D3
      - A fast die at 37 C draws 248 nA from the core.
      - Serious
@@ -367,7 +368,9 @@ against these findings. Findings marked as not built yet are held in ``signoff/p
      - Serious
      - The startup bench runs to 5 ms and takes its final value from the last 0.5 ms. With the 4 pF holds and
        the shielded pbias the figure is 281.41, 551.84 and 165.80 us at typ, slow_cold and fast_hot, and both
-       planted start-up slips were caught at slow_cold (``signoff sim`` on commit 38f44cd, 2026-12-24).
+       planted start-up slips were caught at slow_cold (``signoff sim`` on commit 38f44cd, 2026-12-24). With the
+       brown-out floor as well it is 268.62, 529.77 and 162.24 us, and both slips were caught (clean-clone CI run
+       on commit 80e7444).
      - ``startup`` at every corner (reference_startup); faults startup_kick_cap and startup_kick_drain
    * - P2
      - Stock cells on the full supply cannot meet the logic's budget at ff.
