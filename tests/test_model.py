@@ -197,14 +197,14 @@ def test_a_missing_or_unparsed_figure_fails():
 # settled node voltages for the nodesets
 
 def test_settled_nodes_are_the_last_point_of_the_free_nodes():
-    # model_settled.raw: two points; vdd is a source's node, #i1 is a device's own node and i(vdd) a current, so
+    # model_settled_ascii.txt: two points; vdd is a source's node, #i1 is a device's own node and i(vdd) a current, so
     # pbias, trim0 and kick remain, at their values of the second point
-    nodes = bench.last_point(os.path.join(CASES, "model_settled.raw"))
+    nodes = bench.last_point(os.path.join(CASES, "model_settled_ascii.txt"))
     assert nodes == [("xcore.pbias", 0.9337), ("trim0", 0.0), ("xcore.xbias.kick", 1.19999)]
 
 
 def test_a_cut_settling_run_gives_no_nodes(tmp_path):
-    with open(os.path.join(CASES, "model_settled.raw")) as handle:
+    with open(os.path.join(CASES, "model_settled_ascii.txt")) as handle:
         text = handle.read()
     cut = tmp_path / "cut.raw"
     cut.write_text(text[:text.rindex("\t")])
