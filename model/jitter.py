@@ -160,7 +160,7 @@ def operating_deck(temp, vdd, folder, settled):
 
 
 def noise_deck(temp, vdd, folder, nodesets, spectrum, balance, force, weights):
-    lines = [f".nodeset {name}={value:.12g}" for name, value in nodesets]
+    lines = [f".nodeset v({name})={value:.12g}" for name, value in nodesets]
     return netlist(folder, lines) + NOISE_CONTROL.format(
         temp=temp, vdd=vdd, code_levels=bench.code_levels(CODE, vdd), balance=balance, force=f"{force:.9g}",
         weight_balance=f"{weights[0]:.9g}", weight_threshold=f"{weights[1]:.9g}", weight_ramp=f"{weights[2]:.9g}",
@@ -168,26 +168,11 @@ def noise_deck(temp, vdd, folder, nodesets, spectrum, balance, force, weights):
 
 
 def read_operating_point(path):
-    """Node voltages of an ascii raw file, without the devices' internal nodes"""
-    if not os.path.exists(path):
-        raise SystemExit(f"jitter: {path} was not written")
-    with open(path) as handle:
-        lines = handle.read().splitlines()
+    """Node voltages of an ascii raw file of one operating point, as the model bench reads its settling run"""
     try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split()[-1])
-        names = lines.index("Variables:")
-        values = lines.index("Values:")
-        variables = [lines[names + 1 + index].split() for index in range(count)]
-        if any(len(words) < 3 for words in variables):
-            raise ValueError
-        numbers = [float(lines[values + 1 + index].split()[-1]) for index in range(count)]
-    except (StopIteration, ValueError, IndexError):
-        raise SystemExit(f"jitter: {path} is not an operating point that parses") from None
-    nodes = [(words[1], value) for words, value in zip(variables, numbers)
-             if words[2] == "voltage" and "#" not in words[1]]
-    if not nodes or not all(math.isfinite(value) for _, value in nodes):
-        raise SystemExit(f"jitter: {path} holds no finite node voltages")
-    return nodes
+        return bench.last_point(path)
+    except ValueError as error:
+        raise SystemExit(f"jitter: {error}") from None
 
 
 def read_spectrum(path):
