@@ -131,14 +131,30 @@ def test_missing_or_garbled_figure_fails():
             jitter.bench.number(figures, "trip")
 
 
-def test_operating_point_keeps_plain_nodes(tmp_path):
+def test_operating_point_keeps_free_plain_nodes(tmp_path):
+    # The supply is set by a source, the gate prime is a device's internal node and i(vdd) is a current: only
+    # the ramp node is a free node voltage to start the noise run from.
     path = tmp_path / "op.raw"
-    path.write_text("Title: op\nPlotname: Operating Point\nNo. Variables: 3\nNo. Points: 1\nVariables:\n"
-                    "\t0\tv(vdd)\tvoltage\n\t1\tv(n.x1.nsg13_lv_nmos#gp)\tvoltage\n\t2\ti(vdd)\tcurrent\n"
-                    "Values:\n 0\t1.2\n\t0.3\n\t-1e-9\n")
-    assert jitter.read_operating_point(str(path)) == [("v(vdd)", 1.2)]
+    path.write_text("Title: op\nPlotname: Operating Point\nNo. Variables: 4\nNo. Points: 1\nVariables:\n"
+                    "\t0\tv(vdd)\tvoltage\n\t1\tv(ramp)\tvoltage\n\t2\tv(n.x1.nsg13_lv_nmos#gp)\tvoltage\n"
+                    "\t3\ti(vdd)\tcurrent\nValues:\n 0\t1.2\n\t0.2976\n\t0.3\n\t-1e-9\n")
+    assert jitter.read_operating_point(str(path)) == [("ramp", pytest.approx(0.2976))]
+    path.write_text("Title: op\nPlotname: Operating Point\nNo. Variables: 2\nNo. Points: 1\nVariables:\n"
+                    "\t0\tv(vdd)\tvoltage\n\t1\ti(vdd)\tcurrent\nValues:\n 0\t1.2\n\t-1e-9\n")
+    with pytest.raises(SystemExit):
+        jitter.read_operating_point(str(path))
     path.write_text("Title: op\nNo. Variables: 3\nVariables:\n\t0\tv(vdd)\tvoltage\nValues:\n 0\t1.2\n")
     with pytest.raises(SystemExit):
         jitter.read_operating_point(str(path))
     with pytest.raises(SystemExit):
         jitter.read_operating_point(str(tmp_path / "absent.raw"))
+
+
+def test_noise_deck_starts_from_each_node_as_a_voltage(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    deck = jitter.noise_deck(37, 1.2, str(tmp_path), [("ramp", 0.2976), ("x1.kick", 0.5)], "spectrum.txt",
+                             0, 0.2976, (1, 1, 0))
+    assert ".nodeset v(ramp)=0.2976\n" in deck
+    assert ".nodeset v(x1.kick)=0.5\n" in deck
+    assert ".nodeset ramp=" not in deck
