@@ -90,8 +90,8 @@ Electrical characteristics
 --------------------------
 
 The figures come from the clean-clone CI run of 2026-12-24 on commit 80e7444 at the three sign-off corners, with 20
-fixed-seed mismatch samples where a row names them, except the jitter estimate, which comes from ``signoff sim`` of
-the jitter bench after that run, and the pulse width and the electrode discharge, from the CI run of 2026-12-23 on
+fixed-seed mismatch samples where a row names them (the clean-clone CI run on commit 48810a0 printed the same
+sign-off tables), except the jitter estimate, which comes from the CI run on commit 48810a0, and the pulse width and the electrode discharge, from the CI run of 2026-12-23 on
 commit d7a5ccf. Min and max are over the corners (and samples), typ is the typ
 corner. "Extracted" means the oscillator core's leaf cells from their drawn layouts, "schematic" the output stage
 and the kit's cells, and "model" the period model fed by block figures of the extracted core.
@@ -177,7 +177,7 @@ and the kit's cells, and "model" the period model fed by block figures of the ex
      - 0.031
      - 0.036
      - %
-     - model, from .noise; period jitter 1.02 to 4.14 us rms (signoff sim after the CI run, 2026-12-24)
+     - model, from .noise; period jitter 1.02 to 4.14 us rms (CI run on commit 48810a0)
    * - Reference settling after a 100 us supply ramp
      - 162
      - 269

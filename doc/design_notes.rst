@@ -1141,6 +1141,7 @@ Model bench without a figure at fast_hot
    fresh ones. Its trip sweep now starts from VSS, and its operating points start from the settling run's node
    voltages with the same 3 ms fallback. ``signoff sim signoff/paceguard.toml jitter --corner C`` (2026-12-24) then
    gave 0.03134, 0.03583 and 0.02778 % at typ, slow_cold and fast_hot, against 0.02873 % at fast_hot in that CI run.
+   The clean-clone CI run on commit 48810a0 gave the same three figures.
 
 Ramp start above VSS
    The ramp starts about 0.4 mV above VSS, because pg_ramp's slow node couples 4 fF into the ramp while it finishes

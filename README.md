@@ -24,22 +24,17 @@ capacitor, so one TEST measurement per die sets the trim code and the terminal c
 
 The [datasheet](doc/datasheet.rst) gives the characteristics, the production trim and the interval budget. The
 tables below are spec/table.md of `signoff run signoff/paceguard.toml` and `signoff run signoff/pg_osc_core.toml` in
-the clean-clone CI run of 2026-12-24 on commit 80e7444, at the three corners (typ, slow_cold, fast_hot), with an
-empty HOME. The whole of `.ci/run` took 74 minutes on this machine (it aims at 30; the model bench's 120 runs, the
-stalled and brown-out-level benches' 20 samples a corner and the five planted faults take most of it).
-`pg_osc_core` ended `SIGNOFF PASS` with its planted layout fault caught. `paceguard` ended `SIGNOFF FAIL` on two
-items, both taken up after the run:
+the clean-clone CI run of 2026-12-24 on commit 48810a0, at the three corners (typ, slow_cold, fast_hot), with an
+empty HOME. The whole of `.ci/run` took 87 minutes on this machine (it aims at 30; the model bench's 120 runs, the
+stalled and brown-out-level benches' 20 samples a corner and the five planted faults take most of it; the earlier
+clean-clone run on commit 80e7444 took 74). `pg_osc_core` ended `SIGNOFF PASS` with its planted layout fault caught.
+`paceguard` ended `SIGNOFF OPEN`: every open item is listed in `signoff/pending`. The planted level-shifter slip
+(levelshift_stall) drove 59 of 60 stalled runs to 2000.3 us against the 10 us row, but one run at slow_cold found
+no valid pulse and printed no figure, so the sign-off command did not count the slip as caught; it is listed there
+as a miss.
 
-- The jitter bench gave no figure at typ and slow_cold, because its operating points near the comparator's trip
-  started from ngspice's default guess. Its operating points now start from a settled run, and `signoff sim
-  signoff/paceguard.toml jitter --corner C` gave 0.03134, 0.03583 and 0.02778 % at typ, slow_cold and fast_hot
-  (2026-12-24); the table's jitter row carries those figures.
-- The planted level-shifter slip (levelshift_stall) drove 59 of 60 stalled runs to 2000.3 us against the 10 us
-  row, but one run at slow_cold found no valid pulse and printed no figure, so the sign-off command did not count
-  the slip as caught. It is listed as a miss in `signoff/pending`.
-
-Every other row was met except the stretch row, printed as missed at slow_cold, and the supply-ripple row, missed at
-slow_cold alone (2.1508 %) and open in `signoff/pending` after three recorded attempts. The other four planted
+Every row was met except the stretch row, printed as missed at slow_cold, and the supply-ripple row, missed at
+slow_cold alone (2.1508 %) and open in `signoff/pending` after three recorded attempts. The four other planted
 faults were caught. The oscillator core's four leaf cells are simulated from their extracted layouts, and the level
 shifter, the switches and the kit's cells from their schematics (signoff labels every such row "on the schematic").
 The whole-circuit benches run the logic as its synthesised gate netlist in Icarus, and the idle current adds the
@@ -72,7 +67,7 @@ extracted core. `signoff/pending` names each open item with its best figure and 
 | Oscillator period at 0 C over the period at 37 C, code 16, 1.2 V, at the corner's process | at most 1.1 | 1.0946 |  | slow_cold | 1.0925 | 1.0946 | met |
 | Oscillator period at 70 C over the period at 37 C, code 16, 1.2 V, at the corner's process | at least 0.91 | 0.92293 |  | fast_hot | 0.92293 | 0.92501 | met |
 | Largest change of one oscillator period, code 16, with the core supply as 10 kHz and 1 kHz squares, a 30 kHz sine and single steps across 1.08 to 1.32 V, against the period at a steady 1.2 V | at most 2 | 2.1508 | % | slow_cold | 1.4857 | 2.1508 | missed |
-| Interval jitter over 670 periods as a share of the interval, an estimate from .noise at the comparator's trip point (model) | at most 0.1 | 0.03583 | % | slow_cold | 0.02778 | 0.03583 | met (signoff sim after the CI run, see above) |
+| Interval jitter over 670 periods as a share of the interval, an estimate from .noise at the comparator's trip point (model) | at most 0.1 | 0.03583 | % | slow_cold | 0.02778 | 0.03583 | met |
 | Period at code 0 against code 16 | at most -25 | -28.293 | % | fast_hot | -29.303 | -28.293 | met |
 | Period at code 31 against code 16 | at least 25 | 26.384 | % | fast_hot | 26.384 | 27.226 | met |
 | Largest step between neighbouring codes, as a share of the code-16 period | at most 2 | 1.9182 | % | slow_cold | 1.8399 | 1.9182 | met |
