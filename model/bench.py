@@ -261,6 +261,11 @@ def last_point(path):
     return nodes
 
 
+def nodesets(nodes, digits=9):
+    """.nodeset lines that start each node at its voltage"""
+    return [f".nodeset v({name})={value:.{digits}g}" for name, value in nodes]
+
+
 def settled_nodes(view, temp, vdd, folder):
     """Node voltages of the running reference at the view's temperature and supply, or None where the settling run
     stopped"""
@@ -288,7 +293,7 @@ def settled_nodes(view, temp, vdd, folder):
 def deck(view, temp, vdd, code, tester, folder, max_step, settled=None):
     head = circuit(view, folder, "dc 1.2")
     if settled:
-        head.append("\n".join(f".nodeset v({name})={value:.9g}" for name, value in settled))
+        head.append("\n".join(nodesets(settled)))
     else:
         head.append(NODESET.format(pbias=vdd - 0.3, vdd=vdd))
     control = CONTROL.format(

@@ -154,14 +154,12 @@ def netlist(folder, extra=()):
 def operating_deck(temp, vdd, folder, settled):
     """The operating points at and near the trip, each started from the settled node voltages of the model bench's
     settling run, since fresh operating points near the trip failed from ngspice's default guess"""
-    lines = [f".nodeset v({name})={value:.9g}" for name, value in settled]
-    return netlist(folder, lines) + CONTROL.format(temp=temp, vdd=vdd, code_levels=bench.code_levels(CODE, vdd),
-                                                   folder=folder, optran=bench.OPTRAN)
+    return netlist(folder, bench.nodesets(settled)) + CONTROL.format(
+        temp=temp, vdd=vdd, code_levels=bench.code_levels(CODE, vdd), folder=folder, optran=bench.OPTRAN)
 
 
 def noise_deck(temp, vdd, folder, nodesets, spectrum, balance, force, weights):
-    lines = [f".nodeset v({name})={value:.12g}" for name, value in nodesets]
-    return netlist(folder, lines) + NOISE_CONTROL.format(
+    return netlist(folder, bench.nodesets(nodesets, 12)) + NOISE_CONTROL.format(
         temp=temp, vdd=vdd, code_levels=bench.code_levels(CODE, vdd), balance=balance, force=f"{force:.9g}",
         weight_balance=f"{weights[0]:.9g}", weight_threshold=f"{weights[1]:.9g}", weight_ramp=f"{weights[2]:.9g}",
         points=NOISE_POINTS, low_hz=NOISE_LOW, high_hz=NOISE_HIGH, spectrum=spectrum)

@@ -222,3 +222,9 @@ def test_a_cut_settling_run_gives_no_nodes(tmp_path):
 def test_a_stop_in_an_operating_point_is_told_from_one_in_the_transient(line, operating_point):
     assert bool(bench.OPERATING_POINT_STOPPED.search(line)) == operating_point
     assert bench.STOPPED.search(line)
+
+
+def test_nodesets_start_each_node_at_its_voltage():
+    assert bench.nodesets([("x1.kick", 0.123456789123), ("ramp", -0.5)]) == [
+        ".nodeset v(x1.kick)=0.123456789", ".nodeset v(ramp)=-0.5"]
+    assert bench.nodesets([("x1.kick", 0.123456789123)], 12) == [".nodeset v(x1.kick)=0.123456789123"]
