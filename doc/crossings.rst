@@ -43,8 +43,9 @@ and is kept outside ``signoff/``, so CI does not run it.
 Results
 -------
 
-The figures below are from one ``make crossings`` run of 2026-12-23 on the tree of commit 075d816, with the oscillator core's
-leaf cells simulated from their extracted layouts and the output stage from its schematic. ``startup`` and
+The figures below are from one ``make crossings`` run of 2026-12-23 on the tree of commit 075d816, before ``pg_bias``
+gained its holds, shields and brown-out floor, so they describe that earlier core. That run simulated the oscillator
+core's leaf cells from their extracted layouts and the output stage from its schematic. ``startup`` and
 ``bias_loop`` cover ``pg_bias``, ``osc_supply`` covers the comparator, trim array and ramp, and ``output`` covers the
 level shifter and the two switches.
 

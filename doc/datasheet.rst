@@ -5,8 +5,8 @@ PaceGuard is a stimulus-safety macro for an implantable cardiac pacemaker chip i
 asks for a pacing pulse on STIM, and PaceGuard passes it to the electrode only when the refractory interval has
 passed since the start of the last pulse. A request inside the interval is dropped, never queued. The interval is
 counted in periods of a trimmed nanoamp relaxation oscillator, so you set it once per die with a 5-bit trim code
-and a 10-bit terminal count from one period measurement on the tester. The macro draws about 68 nA from the 1.2 V
-core supply when idle.
+and a 10-bit terminal count from one period measurement on the tester. A typical die draws about 68 nA from the
+1.2 V core supply at 37 C when idle, and a fast die more than 100 nA.
 
 A pulse connects the stimulus supply VSTIM to ELECTRODE through an sg13_hv PMOS pass switch for exactly one
 oscillator period, about 0.5 ms. One period later a balance switch discharges the coupling capacitor through a
@@ -263,7 +263,8 @@ Production trim and test mode
 
 You trim each die once, at 37 C and 1.2 V, with TRIM at 16:
 
-1. Set TEST to 1 and time the period on the BALANCE pin.
+1. Set TEST to 1 and time the mean period over at least 100 periods on the BALANCE pin, because one period carries
+   the oscillator's jitter.
 2. Pick the trim code whose predicted period is nearest 510 us. The prediction scales your measured period by the
    period of each code against code 16 at typ (``model/trim.py`` holds that table, from the extracted core).
 3. Pick the terminal count that brings TC times the predicted period nearest the target of 340.3 ms.
