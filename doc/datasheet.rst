@@ -6,7 +6,9 @@ asks for a pacing pulse on STIM, and PaceGuard passes it to the electrode only w
 passed since the start of the last pulse. A request inside the interval is dropped, never queued. The interval is
 counted in periods of a trimmed nanoamp relaxation oscillator, so you set it once per die with a 5-bit trim code
 and a 10-bit terminal count from one period measurement on the tester. A typical die draws about 68 nA from the
-1.2 V core supply at 37 C when idle, and a fast die more than 100 nA.
+1.2 V core supply at 37 C when idle, and a fast die more than 100 nA. The typical figure is the idle core current
+row of the electrical characteristics below (clean-clone CI run on commit 80e7444, typ, extracted core with the
+logic's transistor leakage); no sign-off bench measures another die's idle current yet.
 
 A pulse connects the stimulus supply VSTIM to ELECTRODE through an sg13_hv PMOS pass switch for exactly one
 oscillator period, about 0.5 ms. One period later a balance switch discharges the coupling capacitor through a

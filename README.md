@@ -3,9 +3,11 @@
 PaceGuard is a stimulus-safety macro for implantable cardiac pacemakers in IHP SG13G2. It passes a pacing request
 (STIM) from the pacemaker's digital core to the electrode only when the refractory interval of at least 300 ms has
 passed since the last pulse, and on a typical die at 37 C it draws about 68 nA from the 1.2 V core supply, while a
-fast die draws more than 100 nA. The interval is counted in periods of a trimmed nanoamp relaxation oscillator whose
-period is set by the product of an rhigh resistor and a MIM capacitor, so one TEST measurement per die sets the trim
-code and the terminal count.
+fast die draws more than 100 nA. The typical figure is the idle row of the Results below (clean-clone CI run on
+commit 48810a0, typ, extracted core with the logic's transistor leakage); no sign-off bench measures another die's
+idle current yet. The interval is counted in periods of a trimmed nanoamp relaxation oscillator whose period is set
+by the product of an rhigh resistor and a MIM capacitor, so one TEST measurement per die sets the trim code and the
+terminal count.
 
 ```
   VDD 1.08-1.32 V                                                    VSTIM 3.0-3.6 V
